@@ -1,6 +1,7 @@
 # Pinwake build, simulation and tests
 
-export PDK ?= ihp-sg13g2
+# the environment may name another kit; xschem and ngspice here need this one
+export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -8,9 +9,38 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SYMBOLS := $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists symbols
+.PHONY: all netlists symbols stim generated run test signoff clean
 
-all: netlists
+all: netlists seq stim
+
+# Bench stimulus and expected values, and the files that short scripts type out
+stim: build/stim/stamp
+
+build/stim/stamp: tools/stimulus.py
+	python3 tools/stimulus.py all --out build/stim
+	@touch $@
+
+generated:
+	python3 macro/gen_array.py
+	python3 macro/gen_pinwake.py
+	python3 benches/gen_benches.py
+
+# The pattern at the typical corner, with the words written and read
+run: all
+	signoff sim signoff/pinwake.toml pattern --corner tt
+	python3 tools/measure.py pattern --dir build/signoff/pinwake.sim.pattern/spec/pattern/tt --words
+
+# The project's own tests, then the sign-off of every configuration, then what stays open
+test: all
+	python3 -m pytest -q tests
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
 
 symbols: $(SYMBOLS)
 
@@ -24,3 +54,24 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/build/xschem $(CURDIR)/$< >/dev/null
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# sequencer
+# pw_seq: RTL -> Yosys on the kit's typical Liberty -> gate-level Verilog -> SPICE of kit cells
+# (pins in the kit's SPICE order). Yosys's abc hangs when TERM is unset or dumb, hence TERM=xterm.
+SEQ_STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQ_PORTS := CLK RST_N CS WE SLEEP $(foreach i,0 1 2 3,ADDR$(i)) $(foreach i,$(shell seq 0 15),DIN$(i)) \
+	$(foreach i,0 1 2 3,A_Q$(i)) $(foreach i,$(shell seq 0 15),D_Q$(i)) WLGO RD PRE_N WE_P ISO HDR_N READY
+
+.PHONY: seq test-seq
+
+seq: build/seq/pw_seq.spice
+
+build/seq/pw_seq.v: rtl/pw_seq.sv tools/synth_seq.tcl
+	@mkdir -p build/seq
+	TERM=xterm TMPDIR=/tmp yosys -q -c tools/synth_seq.tcl -l build/seq/synth.log >/dev/null
+
+build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
+	python3 tools/verilog2spice.py $< $(SEQ_STDCELL_SPICE) --ports "$(SEQ_PORTS)" -o $@
+
+test-seq:
+	python3 -m pytest -q tests/test_verilog2spice.py

@@ -1,0 +1,5 @@
+module constant(A, Y);
+  input A;
+  output Y;
+  sg13g2_nand2_1 u0 (.A(A), .B(1'h1), .Y(Y));
+endmodule

@@ -1,0 +1,5 @@
+module unknown_cell(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_3 u0 (.A(A), .Y(Y));
+endmodule

@@ -1,0 +1,245 @@
+"""Measurement code of the benches, on waveforms with known answers."""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+STEP = 0.01 * NS
+
+
+def ramp(time, start_ns, stop_ns, low, high):
+    """A level that moves linearly from low to high between two times."""
+    fraction = np.clip((time - start_ns * NS) / ((stop_ns - start_ns) * NS), 0.0, 1.0)
+    return low + (high - low) * fraction
+
+
+def write_wrdata(path, vectors):
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in table:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def write_stim(folder, bench, cycles, contents=None, final=None):
+    description = {"bench": bench, "period_ns": 10.0, "cycles": cycles,
+                   "contents": contents or [0] * 16, "final": final or [0] * 16}
+    (Path(folder) / f"{bench}.json").write_text(json.dumps(description))
+
+
+def clock(time, edges_ns):
+    level = np.zeros_like(time)
+    for edge in edges_ns:
+        level = np.maximum(level, ramp(time, edge - 0.05, edge + 0.05, 0, VDD)
+                           - ramp(time, edge + 4.95, edge + 5.05, 0, VDD))
+    return level
+
+
+def read_waves(time, words, toggles_ns, edges_ns=(5.0, 15.0)):
+    """DOUT moving from 0 to words[0] at the first edge and to words[1] at the second,
+    bit i crossing mid-supply toggles_ns[i] after each edge."""
+    vectors = {"time": time, "v(vsup)": np.full_like(time, VDD), "v(clk)": clock(time, edges_ns)}
+    for index in range(16):
+        level = np.zeros_like(time)
+        previous = 0
+        for edge, word in zip(edges_ns, words):
+            value = (word >> index) & 1
+            if value != previous:
+                mid = edge + toggles_ns[index]
+                step = ramp(time, mid - 0.05, mid + 0.05, 0, VDD)
+                level = level + (step if value else -step)
+            previous = value
+        vectors[f"v(dout{index})"] = level
+    return vectors
+
+
+# Reading waveforms
+
+def test_wrdata_reads_named_vectors(tmp_path):
+    time = np.linspace(0, 1 * NS, 11)
+    write_wrdata(tmp_path / "x.dat", {"time": time, "v(A)": time * 2})
+    waves = measure.load_wrdata(tmp_path / "x.dat")
+    assert waves["v(a)"][-1] == pytest.approx(2 * NS)
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n0 1\n", "v(a) time\n0 0\n1 1\n",
+                                  "time v(a)\n0 1\n1 nope\n", "time v(a)\n0 1\n1\n",
+                                  "time v(a)\n1 1\n0 1\n"])
+def test_wrdata_garbled_fails(tmp_path, text):
+    (tmp_path / "x.dat").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "x.dat")
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "none.dat")
+
+
+def test_crossing_time_and_direction():
+    time = np.arange(0, 10 * NS, STEP)
+    wave = ramp(time, 2.0, 4.0, 0, VDD)
+    assert measure.crossing(time, wave, VDD / 2, 0, 10 * NS, rising=True) == pytest.approx(3.0 * NS, rel=1e-3)
+    assert measure.crossing(time, wave, VDD / 2, 0, 10 * NS, rising=False) is None
+    falling = VDD - wave
+    assert measure.crossing(time, falling, VDD / 4, 0, 10 * NS, rising=False) == pytest.approx(3.5 * NS, rel=1e-3)
+
+
+# Read access and swing
+
+def test_access_is_the_slowest_toggling_bit(tmp_path):
+    time = np.arange(0, 25 * NS, STEP)
+    word = 0xA5C3
+    for slow in (0, 15):
+        toggles = [1.2] * 16
+        toggles[slow] = 1.7
+        waves = read_waves(time, [word, ~word & 0xFFFF], toggles)
+        write_stim(tmp_path, "read", [
+            {"edge_ns": 5.0, "op": "read", "addr": 9, "data": word, "role": "check"},
+            {"edge_ns": 15.0, "op": "read", "addr": 6, "data": ~word & 0xFFFF, "role": "check"}])
+        description = measure.load_stimulus(tmp_path, "read")
+        times = measure.access_times(waves, description, measure.edges(description, role="check"), VDD)
+        assert max(times) == pytest.approx(1.7, abs=0.02)
+        assert min(times) == pytest.approx(1.2, abs=0.02)
+
+
+def test_access_fails_on_a_wrong_bit(tmp_path):
+    time = np.arange(0, 25 * NS, STEP)
+    word = 0x00FF
+    waves = read_waves(time, [word, word], [1.0] * 16)
+    write_stim(tmp_path, "read", [
+        {"edge_ns": 5.0, "op": "read", "addr": 1, "data": word, "role": "check"},
+        {"edge_ns": 15.0, "op": "read", "addr": 2, "data": word ^ 0x0100, "role": "check"}])
+    description = measure.load_stimulus(tmp_path, "read")
+    times = measure.access_times(waves, description, measure.edges(description, role="check"), VDD)
+    assert max(times) == measure.FAIL_NS
+
+
+def bitline_waves(time, sae_ns, fall_bl, fall_blb):
+    """BL falls by fall_bl volts and BLB by fall_blb, linearly from 5.5 ns to sae_ns."""
+    vectors = {"time": time, "v(vsup)": np.full_like(time, VDD),
+               "v(sae)": ramp(time, sae_ns - 0.05, sae_ns + 0.05, 0, VDD)}
+    for index in range(16):
+        vectors[f"v(bl{index})"] = VDD - ramp(time, 5.5, sae_ns, 0, fall_bl[index])
+        vectors[f"v(blb{index})"] = VDD - ramp(time, 5.5, sae_ns, 0, fall_blb[index])
+    return vectors
+
+
+def test_differential_sign_follows_the_data():
+    time = np.arange(0, 12 * NS, STEP)
+    fall_blb = [0.2] * 16
+    fall_blb[3] = 0.1
+    waves = bitline_waves(time, 6.5, [0.0] * 16, fall_blb)
+    ones = [{"edge_ns": 5.0, "op": "read", "data": 0xFFFF}]
+    values = measure.differentials(waves, ones, VDD)
+    assert min(values) == pytest.approx(100.0, abs=2)
+    assert max(values) == pytest.approx(200.0, abs=2)
+    zeros = [{"edge_ns": 5.0, "op": "read", "data": 0x0000}]
+    assert max(measure.differentials(waves, zeros, VDD)) == pytest.approx(-100.0, abs=2)
+
+
+def test_differential_without_sense_enable_is_zero():
+    time = np.arange(0, 12 * NS, STEP)
+    waves = bitline_waves(time, 6.5, [0.0] * 16, [0.2] * 16)
+    waves["v(sae)"] = np.zeros_like(time)
+    values = measure.differentials(waves, [{"edge_ns": 5.0, "op": "read", "data": 0xFFFF}], VDD)
+    assert values == [0.0] * 16
+
+
+def test_swing_is_the_largest_fall():
+    time = np.arange(0, 12 * NS, STEP)
+    for worst in (0, 15):
+        fall = [0.24] * 16
+        fall[worst] = 0.48
+        waves = bitline_waves(time, 7.0, [0.0] * 16, fall)
+        values = measure.swings(waves, [{"edge_ns": 5.0}], VDD, 10.0)
+        assert max(values) == pytest.approx(0.4, abs=0.01)
+
+
+# Pattern, wake, leakage and energy
+
+def test_bits_correct_counts_each_bit():
+    assert measure.bits_correct([1, 0] * 8, 0x5555) == 16
+    assert measure.bits_correct([1, 0] * 8, 0xAAAA) == 0
+    assert measure.bits_correct([None] + [0, 1] * 7 + [0], 0x5554) == 15
+
+
+def test_unselected_word_line(tmp_path):
+    time = np.arange(0, 20 * NS, STEP)
+    vectors = {"time": time}
+    for row in range(16):
+        vectors[f"v(xmacro.wl{row})"] = np.zeros_like(time)
+    vectors["v(xmacro.wl3)"] = ramp(time, 6, 7, 0, VDD)
+    vectors["v(xmacro.wl7)"] = ramp(time, 6, 7, 0, 0.25)
+    cycles = [{"edge_ns": 5.0, "op": "read", "addr": 3}]
+    assert measure.highest_unselected(vectors, cycles, 10.0) == pytest.approx(0.25, abs=1e-3)
+    cycles = [{"edge_ns": 5.0, "op": "read", "addr": 7}]
+    assert measure.highest_unselected(vectors, cycles, 10.0) == pytest.approx(VDD, abs=1e-3)
+
+
+def test_final_cells_and_retention(tmp_path):
+    words = [0x1234] * 16
+    lines = []
+    for row in range(16):
+        for col in range(16):
+            value = VDD if (words[row] >> col) & 1 else -VDD
+            if (row, col) == (4, 2):
+                value = -value
+            lines.append(f"final {row} {col} {value}")
+    (tmp_path / "run.log").write_text("noise\n" + "\n".join(lines) + "\n")
+    cells = measure.final_cells(tmp_path / "run.log")
+    assert measure.retained(cells, words, VDD) == 255
+    (tmp_path / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.final_cells(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\nfinal 1 x 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.final_cells(tmp_path / "run.log")
+
+
+def test_leakage_is_the_mean_over_the_last_tenth(tmp_path):
+    time = np.arange(0, 200 * NS, 0.1 * NS)
+    current = np.where(time > 150 * NS, 2.56e-6, 50e-6)
+    write_wrdata(tmp_path / "leak.dat", {"time": time, "v(vsup)": np.full_like(time, VDD),
+                                         "i(vsup)": -current, "v(vddp)": np.full_like(time, 0.2)})
+    write_stim(tmp_path, "leak", [{"edge_ns": 5.0, "op": "idle"}])
+    values = measure.figures("leak", tmp_path, tmp_path)
+    assert values["i_sleep_na_per_bit"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_energy_per_read(tmp_path):
+    time = np.arange(0, 105 * NS, 0.05 * NS)
+    words = [0x0F0F, 0xF0F0] * 4
+    edges = [15.0 + 10 * k for k in range(8)]
+    vectors = {"time": time, "v(vsup)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -1e-3),
+               "v(clk)": clock(time, edges)}
+    for index in range(16):
+        level = np.zeros_like(time)
+        for edge, word in zip(edges, words):
+            inside = (time >= (edge + 2) * NS) & (time < (edge + 12) * NS)
+            level[inside] = VDD * ((word >> index) & 1)
+        vectors[f"v(dout{index})"] = level
+    write_wrdata(tmp_path / "energy.dat", vectors)
+    cycles = [{"edge_ns": 5.0, "op": "idle"}] + [
+        {"edge_ns": edge, "op": "read", "data": word, "role": "energy"} for edge, word in zip(edges, words)]
+    write_stim(tmp_path, "energy", cycles)
+    values = measure.figures("energy", tmp_path, tmp_path)
+    # 1 mA at 1.2 V over 80 ns is 96 pJ, 12 pJ a read
+    assert values["e_read_pj"] == pytest.approx(12.0, rel=0.01)
+    assert values["energy_reads_bits_ok"] == 128
+    vectors["v(dout0)"] = np.zeros_like(time)
+    write_wrdata(tmp_path / "energy.dat", vectors)
+    assert measure.figures("energy", tmp_path, tmp_path)["e_read_pj"] == measure.FAIL_NS
+
+
+def test_main_fails_on_missing_input(tmp_path, capsys):
+    assert measure.main(["read", "--dir", str(tmp_path), "--stim", str(tmp_path)]) == 2
+    assert "no such file" in capsys.readouterr().err
