@@ -50,6 +50,9 @@ DOUT = [f"v(dout{i})" for i in BITS]
 BITLINES = [f"v(xmacro.{name}{i})" for i in BITS for name in ("bl", "blb")]
 WORDLINES = [f"v(xmacro.wl{r})" for r in ROWS]
 COMMON = ["v(vsup)", "i(vsup)", "v(clk)"]
+STROBES = (["v(xmacro.wlgo)", "v(xmacro.pre_n)", "v(xmacro.we_p)"]
+           + [f"v(xmacro.xdec.p{bank}{i})" for bank in "ab" for i in range(4)]
+           + [f"v(xmacro.d_q{i})" for i in BITS])
 
 # what each bench saves, and its title, purpose and extra lines
 BENCHES = {
@@ -57,11 +60,12 @@ BENCHES = {
         title="Pinwake pattern bench",
         about=["write word n = {n, ~n, n, ~n} over its preloaded complement to all 16 words,",
                "then read them back in reverse order; DOUT must hold through the writes"],
-        vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES + WORDLINES),
+        vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES + WORDLINES + STROBES),
     "read": dict(
         title="Pinwake read bench",
         about=["read a word and then its complement from the preloaded array, so every output toggles"],
-        vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES),
+        vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES
+        + ["v(xmacro.rbl)", "v(xmacro.rwl)", "v(xmacro.wlen)", "v(xmacro.wl9)", "v(xmacro.wl6)"]),
     "energy": dict(
         title="Pinwake read energy bench",
         about=["eight reads of varied words at 100 MHz; the supply's charge over them"],
@@ -80,6 +84,10 @@ BENCHES = {
         vectors=["v(vsup)", "i(vsup)", "v(vddp)"],
         discharge=True),
 }
+
+# ngspice caps the time step at the print step unless told; 100 ps gave the same differential
+# within 1.2% of a 20 ps cap, with a third of the points
+STEP = "* step ceiling 100 ps: the edges set finer steps where they need them"
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
@@ -108,7 +116,7 @@ def deck(name, spec):
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
-    lines += ["", ".option method=gear reltol=1e-3", ".tran 20p {tstop}", "", ".control",
+    lines += ["", ".option method=gear reltol=1e-3", STEP, ".tran 20p {tstop} 0 100p", "", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     vectors = spec["vectors"]
     saved = list(vectors)
@@ -133,7 +141,7 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP)
 
 
 SENSE = """* Pinwake sense bench
@@ -186,11 +194,14 @@ xrsa rbl rblb sae rso rsob vddp 0 pw_sa
 cpre_n pre_n 0 12f
 cwe_p we_p 0 12f
 csae sae 0 9f
-ciso iso 0 18f
-cwlen wlen 0 12f
+ciso iso 0 12f
+* the two row drivers' share of the decoder's WLEN and ISO wires
+cwlen wlen 0 4f
+cisorows iso 0 2f
 
 .option method=gear reltol=1e-3
-.tran 20p {{tstop}}
+{step}
+.tran 20p {{tstop}} 0 100p
 
 .control
 set wr_singlescale

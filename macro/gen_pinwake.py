@@ -44,10 +44,10 @@ text += """
 cpre_n PRE_N VSS 12f
 cwe_p WE_P VSS 12f
 csae SAE VSS 9f
-* ISO runs along the columns and up the 16 rows of drivers, about 90 um
-ciso ISO VSS 18f
-* WLEN up the 16 rows of drivers, 16 x 3 um, plus 10 um from pw_rtim
-cwlen WLEN VSS 12f
+* ISO along the columns and from the sequencer, about 60 um; pw_decoder carries its part up the rows
+ciso ISO VSS 12f
+* WLEN from pw_rtim to the decoder, about 10 um; pw_decoder carries its part up the rows
+cwlen WLEN VSS 2f
 * sequencer to decoder and to pw_rtim, about 30 um each
 """
 text += "".join(f"ca_q{i} A_Q{i} VSS 6f\n" for i in range(4))

@@ -243,3 +243,53 @@ def test_energy_per_read(tmp_path):
 def test_main_fails_on_missing_input(tmp_path, capsys):
     assert measure.main(["read", "--dir", str(tmp_path), "--stim", str(tmp_path)]) == 2
     assert "no such file" in capsys.readouterr().err
+
+
+# Strobe order
+
+def strobe_waves(time, accesses):
+    """Accesses as (edge, WLGO up, PRE_N up, predecode moves, WE_P up or None, D_Q moves or None),
+    in ns. WLGO falls at edge + 5 and PRE_N 0.5 ns later; predecode line pa1 toggles at its time."""
+    up = lambda at: ramp(time, at - 0.02, at + 0.02, 0, VDD)
+    vectors = {"time": time}
+    for name in ["v(xmacro.wlgo)", "v(xmacro.pre_n)", "v(xmacro.we_p)"] + [
+            f"v(xmacro.xdec.p{bank}{index})" for bank in "ab" for index in range(4)] + [
+            f"v(xmacro.d_q{index})" for index in range(16)]:
+        vectors[name] = np.zeros_like(time)
+    for number, (edge, go, pre, decode, write, data) in enumerate(accesses):
+        vectors["v(xmacro.wlgo)"] += up(go) - up(edge + 5.0)
+        vectors["v(xmacro.pre_n)"] += up(pre) - up(edge + 5.5)
+        sign = 1 if number % 2 == 0 else -1
+        vectors["v(xmacro.xdec.pa1)"] += sign * up(decode)
+        if write:
+            vectors["v(xmacro.we_p)"] += up(write) - up(edge + 5.0)
+            vectors["v(xmacro.d_q3)"] += sign * up(data)
+    return vectors
+
+
+def test_strobe_margins_known_order():
+    time = np.arange(0, 15 * NS, STEP)
+    waves = strobe_waves(time, [(5.0, 5.9, 5.3, 5.6, 6.0, 5.5)])
+    margins = measure.strobe_margins(waves, [{"edge_ns": 5.0, "op": "write"}], VDD, 10.0)
+    assert margins["decode"] == pytest.approx(0.3, abs=0.01)
+    assert margins["precharge"] == pytest.approx(0.6, abs=0.01)
+    assert margins["release"] == pytest.approx(0.5, abs=0.01)
+    assert margins["data"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_strobe_margins_late_decode_is_negative_and_worst_wins(late_first):
+    time = np.arange(0, 25 * NS, STEP)
+    decodes = [6.1, 15.6] if late_first else [5.6, 16.1]
+    waves = strobe_waves(time, [(5.0, 5.9, 5.3, decodes[0], None, None),
+                                (15.0, 15.9, 15.3, decodes[1], None, None)])
+    cycles = [{"edge_ns": 5.0, "op": "read"}, {"edge_ns": 15.0, "op": "read"}]
+    assert measure.strobe_margins(waves, cycles, VDD, 10.0)["decode"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_strobe_margins_missing_word_line_go():
+    time = np.arange(0, 15 * NS, STEP)
+    waves = strobe_waves(time, [(5.0, 5.9, 5.3, 5.6, None, None)])
+    waves["v(xmacro.wlgo)"] = np.zeros_like(time)
+    margins = measure.strobe_margins(waves, [{"edge_ns": 5.0, "op": "read"}], VDD, 10.0)
+    assert margins["decode"] == -measure.FAIL_NS

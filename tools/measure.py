@@ -249,6 +249,61 @@ def highest_unselected(waves, cycles, period_ns):
     return highest
 
 
+def last_crossing(time, waves, names, level, start, stop):
+    """Latest time in [start, stop] at which any of the named vectors crosses level, or None."""
+    latest = None
+    for name in names:
+        values = vector(waves, name)
+        for rising in (True, False):
+            begin = start
+            while True:
+                hit = crossing(time, values, level, begin, stop, rising)
+                if hit is None:
+                    break
+                latest = hit if latest is None else max(latest, hit)
+                begin = hit + 1e-13
+    return latest
+
+
+def strobe_margins(waves, cycles, vdd, period_ns):
+    """The sequencer's strobe order at the periphery, in ns, for every access cycle.
+
+    decode: WLGO rises after the last predecoder output has moved; precharge: PRE_N rises
+    before WLGO; release: WLGO falls before PRE_N falls again; data: WE_P rises after the last
+    D_Q has moved (writes). A strobe that never comes gives -FAIL_NS.
+    """
+    time = vector(waves, "time")
+    level = vdd / 2
+    decode = [f"v({INNER}xdec.p{bank}{index})" for bank in "ab" for index in range(4)]
+    data = [f"v({INNER}d_q{index})" for index in range(BITS)]
+    margins = {"decode": [], "precharge": [], "release": [], "data": []}
+    for cycle in cycles:
+        edge = cycle["edge_ns"] * 1e-9
+        half = edge + period_ns * 0.5e-9
+        go = crossing(time, vector(waves, f"v({INNER}wlgo)"), level, edge, half, rising=True)
+        pre = crossing(time, vector(waves, f"v({INNER}pre_n)"), level, edge - 0.5e-9, half, rising=True)
+        if go is None or pre is None:
+            for kind in margins:
+                margins[kind].append(-FAIL_NS)
+            continue
+        moved = last_crossing(time, waves, decode, level, edge, half)
+        if moved is not None:
+            margins["decode"].append((go - moved) * 1e9)
+        margins["precharge"].append((go - pre) * 1e9)
+        stop = crossing(time, vector(waves, f"v({INNER}wlgo)"), level, go, half + 2e-9, rising=False)
+        again = None if stop is None else crossing(time, vector(waves, f"v({INNER}pre_n)"), level,
+                                                   stop - 0.5e-9, stop + 3e-9, rising=False)
+        margins["release"].append(-FAIL_NS if again is None else (again - stop) * 1e9)
+        if cycle["op"] == "write":
+            write = crossing(time, vector(waves, f"v({INNER}we_p)"), level, edge, half, rising=True)
+            landed = last_crossing(time, waves, data, level, edge, half)
+            if write is None:
+                margins["data"].append(-FAIL_NS)
+            elif landed is not None:
+                margins["data"].append((write - landed) * 1e9)
+    return {kind: min(values) for kind, values in margins.items() if values}
+
+
 def final_cells(log):
     """Cell differentials (Q - QB) at the end of the run, from the deck's "final ROW COLUMN VALUE" lines."""
     path = Path(log)
@@ -300,12 +355,16 @@ def pattern(waves, description, run):
     hold = sum(bits_correct(word_at(waves, strobe(c, period), vdd), c["hold"]) for c in writes)
     diffs = differentials(waves, checks, vdd, *inner_names())
     accesses = [c for c in description["cycles"] if c["op"] in ("read", "write")]
-    return {
+    order = strobe_margins(waves, accesses, vdd, period)
+    figures = {
         "bits_ok": bits_ok,
         "dout_hold_bits": hold,
         "bl_diff_min_mv": min(diffs),
         "wl_unselected_max_v": highest_unselected(waves, accesses, period),
+        "strobe_margin_ns": min(order.values()),
     }
+    figures.update({f"strobe_{kind}_ns": value for kind, value in order.items()})
+    return figures
 
 
 def read(waves, description, run):
