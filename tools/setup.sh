@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Install what the Pinwake build and tests use on a fresh machine of this kind.
+set -euo pipefail
+
+echo "setup: Debian packages"
+missing=()
+for tool in make git patch; do
+  command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
+fi
+
+echo "setup: Python packages"
+python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
+
+echo "setup: tools that come with the machine"
+for tool in signoff ngspice xschem yosys iverilog; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed"; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the ihp-sg13g2 kit is not under PDK_ROOT"; exit 1; }
+
+# xschem writes no netlist in some runs where HOME has no .xschem folder
+mkdir -p "${HOME:-/tmp}/.xschem"
+echo "setup: done"

@@ -1,0 +1,67 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Open ones say so.
+
+## Bitcell and array
+
+- **Cell hold leakage over its budget (open).** The cell leaks 12.6 nA at ff 1.32 V 105 C with BL,
+  BLB and WL at 0 V, against a budget of 5 nA a cell. On sg13_lv the NMOS off-current rises with L
+  (1.1 nA at L = 0.13 um, 11 nA at L = 0.6 to 1.0 um), so the long-L access device that sets the
+  20 uA read current leaks 11 nA into the grounded bitline by itself. The macro as a whole still
+  meets the sleep limit (see the README). Ways out, measured on one cell: three 0.15/0.2 access
+  devices in series a side (22 uA, 2.4 nA, weaker write), or a short-L access device (3.9 nA, but
+  66 uA, a bitline three times faster).
+- **Pull-up at minimum L did not write.** A 0.15/0.13 pull-up was stronger than the 0.15/0.9
+  access device, so grounding BL did not flip the cell even at tt. Fix: pull-up L = 0.3 um; the
+  cell now flips with BL below 0.21 V at sf 1.08 V -40 C, 0.44 ns after WE_P.
+- **False precharge time from a start-up glitch (block bench).** A `when` measure caught the kit
+  buffer settling 10 ps after a `uic` start and gave 7.4 ns for a 0.78 ns precharge. Fix: a `from=`
+  window on every `when` measure.
+
+## Sense path and replica timing
+
+- **The replica loop was too slow with k = 4.** At tt the detector took 390 ps to reach SAE, the
+  word line ended 630 ps after RBL crossed the detector's threshold and the swing was 0.56 VDD. Each
+  gate in the loop takes 45 to 70 ps at tt, and RBL fell through the detector's low trip slowly.
+  Fix: k = 8 (the RWL dummy load became 32 - 2k = 16 gates), a wider detector at the same ratio and
+  wider latch, WLEN and SAE gates. The block bench then gave 0.38 VDD at tt.
+- **Bitline swing over the limit in the whole macro (open).** With the macro's own bitlines (about
+  14 fF, lighter than the 20 fF of the block bench) the slope is about 1.2 V/ns, and the word line
+  stays on about 0.27 ns after SAE, so a read swings 0.56 VDD at tt (limit 0.45). The differential
+  at SAE is 420 mV against the 100 mV row, so there is room to end the word line much earlier: the
+  path from the detector to the word line's fall has six gates.
+- **pw_dout was slow on a read of 0.** The first latch drove one node from each side, so a 0 took
+  four stages (258 ps from SA to DOUT at tt). Fix: PMOS pairs gated by SO/SOB and a local not-SAE
+  drive both latch nodes on every read (160 ps).
+- **Word-line gate load underestimated.** The first estimate was 0.5 fF a gate; the access device
+  (0.15 x 0.9 um) is about 0.67 fF of gate, 1.3 to 1.6 fF with overlap, so a word line carries about
+  50 fF. Fix: the RWL dummy load is 16 copies of the access gate.
+
+## Sequencer, decoder and header
+
+- **Header buffer shorted to its own input.** An internal net `hdr_n` beside the port `HDR_N` became
+  one node in SPICE, which ignores case; HDR_N sat at 1.07 V and the clock gate stayed shut. Fix:
+  tools/verilog2spice.py renames an internal net that matches another in all but case, and the RTL
+  net is `hdr_n_i`.
+- **Predecoder too slow.** First sizes gave 201 ps from A to P at tt. Fix: wider input inverters
+  and NOR devices (134 ps tt, 212 ps ss). Each address input now carries about 10 um of gate.
+- **Yosys reorders the module's ports** (ADDR first). Fix: verilog2spice.py takes the port order
+  and checks it against the module's ports.
+- **Sequencer budgets missed (open).** CLK to PRE_N released is 543 ps at tt (budget 250 ps): two
+  latch clock gates in series, then an OR and a buffer. Its read energy is 0.74 to 0.77 pJ (budget
+  0.50 pJ) and its sleep leakage 5.3 nA a bit (budget 2 nA a bit), both mostly from 24 reset flops.
+  Fixes to try: the address flops and PRE_N on one gate level, DIN captured in the write drivers on
+  VDDP, no reset on A_Q and D_Q.
+
+## Integration
+
+- **Operating point took 1,000 iterations.** The output latches and the replica latch had no start
+  state, so Newton's method found no single answer and gmin stepping took 127 s of a 220 s sense run.
+  Fix: the stimulus writes .ic lines that start every pw_dout latch and the replica latch cleared
+  (9 s).
+- **Fifty points a nanosecond everywhere.** ngspice capped the time step at the 20 ps print step.
+  Fix: a 100 ps ceiling in every deck; the differential moved by 1.2% for a third of the points.
+- **Wire loads counted twice.** ISO and WLEN carried a wire estimate both in pw_decoder and at the
+  top level. Fix: the top level keeps only its own stretch of each net.
+- **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
+  the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
