@@ -27,7 +27,7 @@ generated:
 
 # The pattern at the typical corner, with the words written and read
 run: all
-	signoff sim signoff/pinwake.toml pattern --corner tt
+	signoff sim signoff/pinwake.toml pattern --corner tt --samples 0
 	python3 tools/measure.py pattern --dir build/signoff/pinwake.sim.pattern/spec/pattern/tt --words
 
 # The project's own tests, then the sign-off of every configuration, then what stays open

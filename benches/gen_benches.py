@@ -87,8 +87,12 @@ BENCHES = {
 
 # ngspice caps the time step at the print step unless told; 100 ps gave the same differential
 # within 1.2% of a 20 ps cap, with a third of the points
-# direct Newton and gmin stepping took 143 s of a 209 s read; source stepping alone takes 52 s
-OPTIONS = "* operating point by source stepping alone"
+# direct Newton and gmin stepping took 143 s of a 209 s read; source stepping alone takes 52 s.
+# With the default absolute tolerances, mismatch runs of the pattern at sf stopped with "timestep
+# too small" as the sense amplifiers fired; 0.1 nA and 10 uV let them through at the same cost.
+OPTIONS = "* operating point by source stepping alone; absolute tolerances 0.1 nA and 10 uV"
+# the read path alone finds its operating point by the default method: source stepping failed there
+TOLERANCES = "* absolute tolerances 0.1 nA and 10 uV"
 STEP = "* step ceiling 100 ps: the edges set finer steps where they need them"
 
 DISCHARGE = """
@@ -118,7 +122,7 @@ def deck(name, spec):
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
-    lines += ["", OPTIONS, ".option method=gear reltol=1e-3 gminsteps=0 noopiter", STEP, ".tran 20p {tstop} 0 100p", "", ".control",
+    lines += ["", OPTIONS, ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 noopiter", STEP, ".tran 20p {tstop} 0 100p", "", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     vectors = spec["vectors"]
     saved = list(vectors)
@@ -143,7 +147,7 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves, step=STEP, options=OPTIONS)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP, tolerances=TOLERANCES)
 
 
 SENSE = """* Pinwake sense bench
@@ -201,8 +205,8 @@ ciso iso 0 12f
 cwlen wlen 0 4f
 cisorows iso 0 2f
 
-{options}
-.option method=gear reltol=1e-3 gminsteps=0 noopiter
+{tolerances}
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
 {step}
 .tran 20p {{tstop}} 0 100p
 

@@ -468,7 +468,7 @@ def show_words(bench, run, stim):
     description = load_stimulus(stim, bench)
     waves = load_wrdata(Path(run) / f"{bench}.dat")
     vdd = supply(waves)
-    print("edge_ns  op     addr  expected  dout")
+    print("edge_ns  op     addr  word  dout at the end of the cycle")
     for cycle in description["cycles"]:
         if cycle["op"] not in ("read", "write"):
             continue
@@ -476,7 +476,7 @@ def show_words(bench, run, stim):
         dout = "".join("x" if b is None else str(b) for b in reversed(bits))
         word = int(cycle["data"])
         mark = "" if cycle["op"] == "write" or bits_correct(bits, word) == BITS else "  wrong"
-        print(f"{cycle['edge_ns']:7.1f}  {cycle['op']:5s}  {cycle['addr']:4d}  {word:04X}      {dout}{mark}")
+        print(f"{cycle['edge_ns']:7.1f}  {cycle['op']:5s}  {cycle['addr']:4d}  {word:04X}  {dout}{mark}")
 
 
 BENCHES = {"pattern": pattern, "read": read, "sense": sense, "wake": wake, "leak": leak, "energy": energy}

@@ -37,6 +37,15 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   (0.15 x 0.9 um) is about 0.67 fF of gate, 1.3 to 1.6 fF with overlap, so a word line carries about
   50 fF. Fix: the RWL dummy load is 16 copies of the access gate.
 
+- **RBL driven below ground (open).** When RWL falls at the end of a read, the eight replica cells'
+  access devices couple RBL, which then floats near 0 V, down to about -0.24 V at tt (read bench). The
+  precharge restores it before the next access; it has not caused a failure, but it sits close to
+  forward-biasing the junctions on RBL at a faster corner.
+- **A swap of two predecode lines reads back correctly.** The pattern bench's bit count cannot see a
+  row permutation, because writes and reads go through the same wrong decode. The bench's check of
+  unselected word lines sees it (1.23 V on a row the cycle does not select), so the word-line glitch
+  row of the project's configuration catches the slip.
+
 ## Sequencer, decoder and header
 
 - **Header buffer shorted to its own input.** An internal net `hdr_n` beside the port `HDR_N` became
