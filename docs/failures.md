@@ -72,5 +72,13 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   Fix: a 100 ps ceiling in every deck; the differential moved by 1.2% for a third of the points.
 - **Wire loads counted twice.** ISO and WLEN carried a wire estimate both in pw_decoder and at the
   top level. Fix: the top level keeps only its own stretch of each net.
+- **Pattern runs that stop at the sense event (open).** Some pattern runs at sf and fs stop with
+  "timestep too small" at node vdd_macro about 2.3 ns after a read edge, as the sense amplifiers
+  fire and the word lines fall, or stall there until their time limit. Which runs fail moves with the
+  solver's settings: with the default absolute tolerances four of the ten mismatch runs failed; with
+  0.1 nA and 10 uV, ss sample 1 and sf sample 2 pass, and sf without mismatch fails instead. Not
+  mended: a 1.9 pF MIM decoupling capacitor on VDD and trapezoidal integration each failed in the
+  same way on sf sample 2. The cause is not found; the next step is to save every node near the
+  failing time and look for a node with no capacitance or a device driven outside its model's range.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
