@@ -101,7 +101,7 @@ sharing the machine's eight cores (a run alone is about a third faster):
 | leak | asleep with the clock running, 205 ns (at ff, 1.32 V, 105 C) | 252 s |
 | energy | eight reads, 95 ns | 280 s |
 
-CI's time: CI_TIME.
+CI's time: 58 minutes for `bash .ci/run` on a clean clone (365 CPU minutes), ending SIGNOFF OPEN. Most of it is the eleven pattern runs, four of which stall until their 40-minute limit; this is over the 45-minute aim.
 
 ## Layout
 

@@ -76,7 +76,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   "timestep too small" at node vdd_macro about 2.3 ns after a read edge, as the sense amplifiers
   fire and the word lines fall, or stall there until their time limit. Which runs fail moves with the
   solver's settings: with the default absolute tolerances four of the ten mismatch runs failed; with
-  0.1 nA and 10 uV, ss sample 1 and sf sample 2 pass, and sf without mismatch fails instead. Not
+  0.1 nA and 10 uV, ss sample 1 and sf sample 2 pass, while sf without mismatch, tt sample 2 and ff
+  sample 2 stall instead (CI's run). Not
   mended: a 1.9 pF MIM decoupling capacitor on VDD and trapezoidal integration each failed in the
   same way on sf sample 2. The cause is not found; the next step is to save every node near the
   failing time and look for a node with no capacitance or a device driven outside its model's range.
