@@ -113,4 +113,4 @@ CI's time: 58 minutes for `bash .ci/run` on a clean clone (365 CPU minutes), end
 | benches/ | ngspice decks; tools/stimulus.py writes their sources and expected words, tools/measure.py their figures |
 | signoff/ | the locked limits, the configuration and the open items |
 | tests/ | tests of the project's own scripts, their inputs, and planted faults |
-| docs/ | datasheet, review table, design failures; doc/design_review.rst records the design review |
+| doc/ | datasheet, design review record, design failures, plots |
