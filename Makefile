@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SYMBOLS := $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists symbols stim generated run test signoff clean
+.PHONY: all netlists symbols stim generated run test signoff clean layout
 
 all: netlists seq stim
 
@@ -75,3 +75,16 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 
 test-seq:
 	python3 -m pytest -q tests/test_verilog2spice.py
+
+# drawn core
+# Magic draws the cells and places the array; k follows the schematic's generator.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+REPLICA_ON_RWL := $(shell sed -n 's/^REPLICA_ON_RWL = \([0-9]*\).*/\1/p' macro/gen_array.py)
+
+layout: build/layout/pw_array.gds
+
+build/layout/pw_array.gds: layout/pw_array.tcl macro/gen_array.py
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout REPLICA_ON_RWL=$(REPLICA_ON_RWL) $(MAGIC) $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^pw_array:' build/layout/magic.log
