@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .PHONY: all netlists symbols stim generated run test signoff clean layout
 
-all: netlists seq stim
+all: netlists seq stim layout
 
 # Bench stimulus and expected values, and the files that short scripts type out
 stim: build/stim/stamp

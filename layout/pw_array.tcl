@@ -139,7 +139,7 @@ tie_rect v1 1.37 1.57 0.10
 rect m2 0.70 0.00 0.90 $tie_height
 rect m2 1.37 0.00 1.57 $tie_height
 rect m2 2.04 0.00 2.24 $tie_height
-rect m3 0.00 0.24 $W [expr {$tie_height - 0.24}]
+rect m3 0.00 0.30 $W [expr {$tie_height - 0.30}]
 tie_rect v2 1.37 1.57 0.10
 save pw_tie
 
