@@ -14,9 +14,10 @@ fi
 
 echo "setup: Python packages"
 python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
+python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install -q klayout
 
 echo "setup: tools that come with the machine"
-for tool in signoff ngspice xschem yosys iverilog; do
+for tool in signoff ngspice xschem yosys iverilog magic; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the ihp-sg13g2 kit is not under PDK_ROOT"; exit 1; }

@@ -1,0 +1,40 @@
+* Pinwake core read current
+
+* The drawn core alone, with bench sources on its ports. Row 15 is the row farthest from the
+* column periphery, and columns 14 and 15 the farthest from the word-line driver. Cell r15c15
+* holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14, while both lines are held at
+* the supply through their own sources.
+
+* supply with 1 ohm in series, bench cells on their own supply
+vsup vsup 0 {vdd}
+rsup vsup vdd_core 1
+vbench vbench 0 {vdd}
+
+* word line 15 from a kit buffer, the others low
+vwl wl_src 0 pwl(0 0 1n 0 1.1n {vdd})
+xbwl wl15 wl_src vbench 0 sg13g2_buf_4
+
+* the two far bitlines through their own sources, the rest at the bench supply
+vbl15 bl15 0 {vdd}
+vblb14 blb14 0 {vdd}
+
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
++ vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench
++ vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench
++ vbench vbench vbench vbench vbench blb14 bl15 vbench
++ 0 vbench vbench vdd_core 0 pw_array
+
+* storage of the two far cells
+.ic v(xarray.xr15c15.q)=0 v(xarray.xr15c15.qb)={vdd} v(xarray.xr15c14.q)={vdd} v(xarray.xr15c14.qb)=0
+
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.tran 10p 4n 0 50p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(wl15) i(vbl15) i(vblb14)
+run
+wrdata array_read.dat v(wl15) i(vbl15) i(vblb14)
+.endc
+.end
