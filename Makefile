@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SYMBOLS := $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists symbols stim generated run test signoff clean layout
+.PHONY: all netlists symbols stim generated run test signoff clean layout layout-picture
 
 all: netlists seq stim layout
 
@@ -83,8 +83,13 @@ REPLICA_ON_RWL := $(shell sed -n 's/^REPLICA_ON_RWL = \([0-9]*\).*/\1/p' macro/g
 
 layout: build/layout/pw_array.gds
 
+# Magic exits 0 after a script error, so the script's last line is the sign of success.
 build/layout/pw_array.gds: layout/pw_array.tcl macro/gen_array.py
 	@mkdir -p build/layout
-	LAYOUT_DIR=build/layout REPLICA_ON_RWL=$(REPLICA_ON_RWL) $(MAGIC) $< > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@grep '^pw_array:' build/layout/magic.log
+	@rm -f $@
+	LAYOUT_DIR=build/layout REPLICA_ON_RWL=$(REPLICA_ON_RWL) $(MAGIC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep '^pw_array:' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# The layout picture in the documents, redrawn by hand after a layout change
+layout-picture: build/layout/pw_array.gds
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd out=doc/img/pw_array.png
