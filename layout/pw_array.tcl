@@ -85,8 +85,9 @@ proc draw_core_of_cell {} {
     # word-line landing: pad contact, via stack and the pad down to the rail
     pair m1 0.02 1.58 0.52 1.80
     pair v1 0.27 1.59 0.47 1.79
-    pair m2 0.245 1.20 0.49 1.84
-    pair v2 0.27 1.25 0.47 1.45
+    pair m2 0.245 1.015 0.49 1.84
+    rect v2 0.27 1.065 0.47 1.265
+    rect v2 [expr {$W - 0.47}] 1.065 [expr {$W - 0.27}] 1.265
 
     # bitline and supply tracks, VSS rails at the row edges
     pair m2 0.70 0.00 0.90 $H
@@ -98,7 +99,7 @@ proc draw_core_of_cell {} {
 # Data cell
 load pw_bitcell -silent
 draw_core_of_cell
-rect m3 0.00 0.875 $W 1.455
+rect m3 0.00 1.015 $W 1.315
 tag BL metal2 0.70 1.00 0.90 1.20
 tag BLB metal2 2.04 1.00 2.24 1.20
 tag WL metal3 1.37 1.10 1.57 1.25
@@ -112,7 +113,7 @@ save pw_bitcell
 load pw_rcell -silent
 draw_core_of_cell
 rect v1 1.37 1.45 1.57 1.65
-rect m3 0.22 0.83 [expr {$W - 0.22}] 1.50
+rect m3 0.22 1.015 [expr {$W - 0.22}] 1.315
 tag RBL metal2 0.70 1.00 0.90 1.20
 tag RBLB metal2 2.04 1.00 2.24 1.20
 tag WL metal3 1.37 1.10 1.57 1.25
@@ -208,9 +209,9 @@ for {set row 0} {$row < $rows} {incr row} {
         rect v3 [expr {$replica_x + 1.37}] [expr {$y + 1.065}] [expr {$replica_x + 1.57}] [expr {$y + 1.265}]
         set rwl_top [expr {$y + 1.50}]
     } elseif {[row_mirrored $row]} {
-        rect m3 [expr {$replica_x + 1.20}] [expr {$y + 1.40}] [expr {$replica_x + 1.74}] [expr {$y + $H - 0.20}]
+        rect m3 [expr {$replica_x + 1.20}] [expr {$y + 1.23}] [expr {$replica_x + 1.74}] [expr {$y + $H - 0.20}]
     } else {
-        rect m3 [expr {$replica_x + 1.20}] [expr {$y + 0.20}] [expr {$replica_x + 1.74}] [expr {$y + 0.93}]
+        rect m3 [expr {$replica_x + 1.20}] [expr {$y + 0.20}] [expr {$replica_x + 1.74}] [expr {$y + 1.10}]
     }
 }
 if {$replica_on_rwl > 0} {
@@ -244,7 +245,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 for {set row 0} {$row < $rows} {incr row} {
     set y [row_bottom $row]
-    port_label WL$row metal3 0.00 [expr {$y + 1.00}] 0.30 [expr {$y + 1.33}]
+    port_label WL$row metal3 0.00 [expr {$y + 1.065}] 0.30 [expr {$y + 1.265}]
 }
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $W}]
@@ -260,5 +261,5 @@ save pw_array
 
 # Write the GDS and report the size
 gds write pw_array
-puts "pw_array: [format %.2f [expr {($replica_x + $W) * $top}]] um2 drawn, cell [format %.2f [expr {$W * $H}]] um2, k = $replica_on_rwl"
+puts "pw_array: [format %.2f [expr {($replica_x + $W) * ($top + $tie_height)}]] um2 drawn, cell [format %.2f [expr {$W * $H}]] um2, k = $replica_on_rwl"
 quit -noprompt
