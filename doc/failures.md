@@ -83,3 +83,27 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   failing time and look for a node with no capacitance or a device driven outside its model's range.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
+
+## Drawn core
+
+- **Poly notch between the pull-down and pull-up gates.** MN1's gate (L = 0.13 um) and MP1's
+  (L = 0.3 um) were one poly shape with a 0.03 um step at their joint, which Magic reports as a poly
+  width error (Gat.a). Fix: both gates start at the same edge; MN1 and the Q contact moved up by
+  0.03 um.
+- **Metal2 between a word-line pad and the next column's VSS pad.** Once the word-line pad grew to
+  enclose its via, the two were 0.195 um apart against 0.21 um (M2.b). Fix: the VSS pad ends
+  0.04 um lower.
+- **P+ implant joined around the tie rows.** With the substrate tie beside the N-well in a 0.72 um
+  tie row, the implant that Magic writes for the tie and for the pull-ups above and below was
+  joined into one shape. It covered corners of the cells' N+ areas and enclosed the well tie, and
+  the kit's KLayout deck reported pSD.a, pSD.e, pSD.g, pSD.j, pSD.l, Cnt.g1 and Cnt.g2 (Magic's
+  own rules passed). Fix: substrate ties on the column edges, halfway between N-wells, in a 1.0 um
+  tie row; the tie is 0.72 um long for the implant's minimum area (pSD.k).
+- **A failed layout script left the old GDS in place.** Magic exits with 0 after an error in its
+  script. Fix: make deletes the GDS first and checks the script's last line.
+- **Word lines and bitlines heavier than estimated (open).** Magic's extraction of the core
+  (capacitance only, `signoff extract signoff/pw_array.toml pw_array`) gives 25 fF of wiring on
+  each word line against the 10 fF estimate, 11 fF of it to VSS from the access gate's poly band
+  and pad (0.64 um wide, crossed twice a cell), and 12.2 to 12.9 fF on each bitline and RBL against
+  9.2 fF. RWL carries 15 fF. The word-line driver, the replica timing and the swing must be
+  checked on the extracted core once the macro's benches use it.
