@@ -1,9 +1,7 @@
 * Pinwake core read current
 
-* The drawn core alone, with bench sources on its ports. Row 15 is the row farthest from the
-* column periphery, and columns 14 and 15 the farthest from the word-line driver. Cell r15c15
-* holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14, while both lines are held at
-* the supply through their own sources.
+* Row 15 lies farthest from the column periphery and columns 14 and 15 from the word-line
+* driver. Cell r15c15 holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14.
 
 * supply with 1 ohm in series, bench cells on their own supply
 vsup vsup 0 {vdd}

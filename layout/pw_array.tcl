@@ -1,6 +1,6 @@
 # Pinwake core layout
 
-# Read the output folder and k from the environment, so make and the replica loop's owner can set them
+# Take the output folder and k (replica cells on RWL) from make, which reads k from the array's generator
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set replica_on_rwl [expr {[info exists env(REPLICA_ON_RWL)] ? $env(REPLICA_ON_RWL) : 8}]
 set rows 16
@@ -13,7 +13,7 @@ foreach stale [glob -nocomplain *.mag] {file delete $stale}
 units microns
 snap internal
 
-# Cell pitch in um, along the word line and along the bitline
+# Set the cell pitch (um) along the word line and along the bitline, and the tie row's height
 set W 2.94
 set H 2.33
 set tie_height 1.00
@@ -31,6 +31,7 @@ proc pair {layer x1 y1 x2 y2} {
     rect $layer [expr {$W - $x2}] [expr {$H - $y2}] [expr {$W - $x1}] [expr {$H - $y1}]
 }
 
+# Label a net on a layer
 proc tag {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -96,7 +97,7 @@ proc draw_core_of_cell {} {
     rect m3 0.00 [expr {$H - 0.31}] $W $H
 }
 
-# Data cell
+# Draw the data cell
 load pw_bitcell -silent
 draw_core_of_cell
 rect m3 0.00 1.015 $W 1.315
@@ -109,7 +110,7 @@ tag Q metal1 0.98 1.00 1.14 1.20
 tag QB metal1 1.80 1.13 1.96 1.33
 save pw_bitcell
 
-# Replica cell: QB is the VDD track, and its word line stops short of the data word line of the row
+# Draw the replica cell, with QB on the VDD track and a word line that stops short of the row's own
 load pw_rcell -silent
 draw_core_of_cell
 rect v1 1.37 1.45 1.57 1.65
@@ -122,7 +123,7 @@ tag VSS metal3 1.37 0.10 1.57 0.20
 tag Q metal1 0.98 1.00 1.14 1.20
 save pw_rcell
 
-# Tie row piece: well tie in the column's N-well, VDD rail on Metal3.
+# Draw the tie row's piece of a column: well tie in the N-well and the VDD rail on Metal3.
 # The row is 1 um tall so that the P+ implant of the pull-ups above and below stays clear of the
 # well tie and is not joined around it.
 set middle [expr {$tie_height / 2}]
@@ -144,7 +145,7 @@ rect m3 0.00 0.30 $W [expr {$tie_height - 0.30}]
 tie_rect v2 1.37 1.57 0.10
 save pw_tie
 
-# Substrate tie on a column edge, clear of the N-wells so that its implant stays apart from theirs
+# Draw the substrate tie of a column edge, clear of the N-wells so that its implant stays apart
 load pw_tap -silent
 tie_rect psd -0.36 0.36 0.15
 tie_rect psc -0.08 0.08 0.08
@@ -169,7 +170,7 @@ proc row_mirrored {row} {
     return [expr {$row % 2}]
 }
 
-# Bottom edge of a row: a tie row below every group of rows
+# Find a row's bottom edge, with a tie row below every group of rows
 proc row_bottom {row} {
     global H tie_height rows_per_tie
     return [expr {($row / $rows_per_tie + 1) * $tie_height + $row * $H}]
@@ -179,7 +180,7 @@ load pw_array -silent
 set replica_x [expr {$columns * $W}]
 set top [expr {[row_bottom [expr {$rows - 1}]] + $H}]
 
-# Cells, then the replica column beside column 15
+# Place the cells, with the replica column beside column 15
 for {set row 0} {$row < $rows} {incr row} {
     set y [row_bottom $row]
     for {set column 0} {$column < $columns} {incr column} {
@@ -188,7 +189,7 @@ for {set row 0} {$row < $rows} {incr row} {
     place pw_rcell Xr${row}rep $replica_x $y $row
 }
 
-# Tie rows under every group, and one above the last
+# Place a tie row under every group of rows and one above the last
 for {set group 0} {$group <= $rows / $rows_per_tie} {incr group} {
     set y [expr {$group * ($rows_per_tie * $H + $tie_height)}]
     for {set column 0} {$column <= $columns + 1} {incr column} {
@@ -201,7 +202,7 @@ for {set group 0} {$group <= $rows / $rows_per_tie} {incr group} {
     }
 }
 
-# Replica word lines: rows below k on the RWL strap (Metal4), the others tied to their VSS rail
+# Connect the replica word lines: rows below k to the RWL strap on Metal4, the others to their VSS rail
 set rwl_top 0
 for {set row 0} {$row < $rows} {incr row} {
     set y [row_bottom $row]
@@ -218,7 +219,7 @@ if {$replica_on_rwl > 0} {
     rect m4 [expr {$replica_x + 1.32}] 0 [expr {$replica_x + 1.62}] $rwl_top
 }
 
-# VSS straps on Metal4 at both edges, with a via on every VSS rail
+# Strap VSS on Metal4 at both edges, with a via on every VSS rail
 set strap_left 0.10
 set strap_right [expr {$replica_x + 2.54}]
 foreach strap_x [list $strap_left $strap_right] {
@@ -236,7 +237,7 @@ foreach strap_x [list $strap_left $strap_right] {
     }
 }
 
-# Ports, labelled on metal in the top cell
+# Label every port on metal in the top cell
 set port 0
 proc port_label {name layer x1 y1 x2 y2} {
     global port

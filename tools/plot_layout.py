@@ -1,7 +1,4 @@
-"""Picture of the drawn core for the documents, in the kit's layer colours.
-
-Run as: klayout -zz -r tools/plot_layout.py -rd gds=build/layout/pw_array.gds -rd out=doc/img/pw_array.png
-"""
+"""Picture of the drawn core, in the kit's layer colours."""
 import os
 import sys
 

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up distance and wide-line spacing of a drawn layout, with their margins.
-
-Both rules are in the kit's DRC deck as well, which gives only a pass or a fail. This script
-measures them in the specification's own words and prints the figures:
-
-- every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b);
-- the space beside a wide line, over a parallel run, on Metal1 to Metal5 and TopMetal2.
-"""
+"""Latch-up distance and wide-line spacing of a drawn layout."""
 import argparse
 import math
 import os
