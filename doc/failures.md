@@ -107,3 +107,11 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   and pad (0.64 um wide, crossed twice a cell), and 12.2 to 12.9 fF on each bitline and RBL against
   9.2 fF. RWL carries 15 fF. The word-line driver, the replica timing and the swing must be
   checked on the extracted core once the macro's benches use it.
+- **The macro benches' storage .ic lines miss the extracted core (open).** The extracted core is
+  flat, so cell r0c0's Q becomes the net xr0c0_q. signoff renames xarray.xr0c0.q where the core is
+  placed in the deck itself (sense bench) but not xmacro.xarray.xr0c0.q inside the macro (read,
+  pattern, wake, leak and energy benches), where ngspice stops with ".ic syntax error". Tried with
+  pw_array given its layout in a scratch copy of the macro's configuration: the sense bench at tt
+  gave 353 mV at SAE; the read bench's deck, with the names changed to xr0c0_q by hand, gave
+  2.05 ns access, 0.478 VDD swing and 358 mV (tt, extracted core, schematic periphery). The fix is
+  to write the _q names into the .ic lines once the core is drawn, or to have signoff rename them.
