@@ -115,3 +115,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   gave 353 mV at SAE; the read bench's deck, with the names changed to xr0c0_q by hand, gave
   2.05 ns access, 0.478 VDD swing and 358 mV (tt, extracted core, schematic periphery). The fix is
   to write the _q names into the .ic lines once the core is drawn, or to have signoff rename them.
+- **Far-cell read current close to its row at ss (open).** The core's own row asks for 10 uA; the
+  far cells give 10.30 uA at ss on the extracted core, and 9.56 to 10.25 uA over 8 mismatch samples
+  at ss (sigma 0.26 uA, `signoff sim signoff/pw_array.toml array_read --corner ss --samples 8`).
+  The row is nominal and met. The current is the frozen cell's own (access device 0.15/0.9 um), so
+  a slower bitline at ss under mismatch is left to the replica loop's margins.
