@@ -9,9 +9,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SYMBOLS := $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists symbols stim generated run test signoff clean
+.PHONY: all netlists symbols stim generated run test signoff clean layout layout-picture
 
-all: netlists seq stim
+all: netlists seq stim layout
 
 # Bench stimulus and expected values, and the files that short scripts type out
 stim: build/stim/stamp
@@ -75,3 +75,21 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 
 test-seq:
 	python3 -m pytest -q tests/test_verilog2spice.py
+
+# drawn core
+# Magic draws the cells and places the array; k follows the schematic's generator.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+REPLICA_ON_RWL := $(shell sed -n 's/^REPLICA_ON_RWL = \([0-9]*\).*/\1/p' macro/gen_array.py)
+
+layout: build/layout/pw_array.gds
+
+# Magic exits 0 after a script error, so the script's last line is the sign of success.
+build/layout/pw_array.gds: layout/pw_array.tcl macro/gen_array.py
+	@mkdir -p build/layout
+	@rm -f $@
+	LAYOUT_DIR=build/layout REPLICA_ON_RWL=$(REPLICA_ON_RWL) $(MAGIC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep '^pw_array:' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# The layout picture in the documents, redrawn by hand after a layout change
+layout-picture: build/layout/pw_array.gds
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd out=doc/img/pw_array.png
