@@ -164,6 +164,58 @@ def test_swing_is_the_largest_fall():
         assert max(values) == pytest.approx(0.4, abs=0.01)
 
 
+@pytest.mark.parametrize("deeper_first", [True, False])
+def test_replica_bitline_lowest_level(deeper_first):
+    time = np.arange(0, 25 * NS, STEP)
+    depths = [-0.15, 0.2] if deeper_first else [0.2, -0.15]
+    rbl = np.full_like(time, VDD)
+    for edge, depth in zip((5.0, 15.0), depths):
+        rbl -= ramp(time, edge + 1.0, edge + 1.5, 0, VDD - depth) - ramp(time, edge + 5.5, edge + 6.0, 0, VDD - depth)
+    waves = {"time": time, "v(xmacro.rbl)": rbl}
+    cycles = [{"edge_ns": 5.0}, {"edge_ns": 15.0}]
+    assert measure.lowest_during(waves, cycles, 10.0, "v(xmacro.rbl)") == pytest.approx(-0.15, abs=1e-3)
+    assert measure.lowest_during(waves, cycles[1:] if deeper_first else cycles[:1], 10.0,
+                                 "v(xmacro.rbl)") == pytest.approx(0.2, abs=1e-3)
+
+
+def test_read_figures_include_the_replica_bitline(tmp_path):
+    time = np.arange(0, 35 * NS, STEP)
+    word = 0xA5C3
+    vectors = read_waves(time, [word, ~word & 0xFFFF], [1.5] * 16, edges_ns=(15.0, 25.0))
+    vectors["v(xmacro.sae)"] = np.zeros_like(time)
+    rbl = np.full_like(time, VDD)
+    for edge, depth in ((15.0, 0.3), (25.0, -0.05)):
+        vectors["v(xmacro.sae)"] += ramp(time, edge + 1.2, edge + 1.3, 0, VDD) - ramp(time, edge + 5.2, edge + 5.3, 0, VDD)
+        rbl -= ramp(time, edge + 1.0, edge + 1.2, 0, VDD - depth) - ramp(time, edge + 5.5, edge + 6.0, 0, VDD - depth)
+    vectors["v(xmacro.rbl)"] = rbl
+    for index in range(16):
+        vectors[f"v(xmacro.bl{index})"] = np.full_like(time, VDD)
+        vectors[f"v(xmacro.blb{index})"] = np.full_like(time, VDD)
+    write_wrdata(tmp_path / "read.dat", vectors)
+    write_stim(tmp_path, "read", [
+        {"edge_ns": 5.0, "op": "idle", "role": None},
+        {"edge_ns": 15.0, "op": "read", "addr": 9, "data": word, "role": "check"},
+        {"edge_ns": 25.0, "op": "read", "addr": 6, "data": ~word & 0xFFFF, "role": "check"}])
+    values = measure.figures("read", tmp_path, tmp_path)
+    assert values["rbl_min_v"] == pytest.approx(-0.05, abs=1e-3)
+    assert values["t_access_ns"] == pytest.approx(1.5, abs=0.02)
+    del vectors["v(xmacro.rbl)"]
+    write_wrdata(tmp_path / "read.dat", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.figures("read", tmp_path, tmp_path)
+
+
+def test_replica_bitline_missing_or_outside_fails():
+    time = np.arange(0, 25 * NS, STEP)
+    waves = {"time": time, "v(xmacro.rbl)": np.full_like(time, VDD)}
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_during({"time": time}, [{"edge_ns": 5.0}], 10.0, "v(xmacro.rbl)")
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_during(waves, [{"edge_ns": 40.0}], 10.0, "v(xmacro.rbl)")
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_during(waves, [], 10.0, "v(xmacro.rbl)")
+
+
 # Pattern, wake, leakage and energy
 
 def test_bits_correct_counts_each_bit():

@@ -232,6 +232,23 @@ def swings(waves, cycles, vdd, period_ns, bl="v(bl{})", blb="v(blb{})"):
     return values
 
 
+def lowest_during(waves, cycles, period_ns, name):
+    """Lowest level of one vector, in V, over each cycle from its edge to the next edge."""
+    time = vector(waves, "time")
+    wave = vector(waves, name)
+    lowest = None
+    for cycle in cycles:
+        edge = cycle["edge_ns"] * 1e-9
+        inside = (time >= edge) & (time < edge + period_ns * 1e-9)
+        if not np.any(inside):
+            raise MeasureError(f"no time points in the cycle at {cycle['edge_ns']} ns")
+        low = float(np.min(wave[inside]))
+        lowest = low if lowest is None else min(lowest, low)
+    if lowest is None:
+        raise MeasureError(f"no cycles to take the lowest {name} over")
+    return lowest
+
+
 def highest_unselected(waves, cycles, period_ns):
     """Highest word line, in V, of the rows that each cycle does not select."""
     time = vector(waves, "time")
@@ -377,6 +394,7 @@ def read(waves, description, run):
         "t_access_ns": max(times),
         "bl_swing_frac": max(swings(waves, checks, vdd, description["period_ns"], *inner_names()[1:])),
         "bl_diff_min_mv": min(differentials(waves, checks, vdd, *inner_names())),
+        "rbl_min_v": lowest_during(waves, checks, description["period_ns"], f"v({INNER}rbl)"),
     }
 
 
