@@ -27,18 +27,18 @@ C {devices/lab_pin.sym} 320 -80 2 0 {name=l6 lab=VDDP}
 C {devices/lab_pin.sym} 320 -50 2 0 {name=l7 lab=VDDP}
 C {devices/lab_pin.sym} 320 -20 2 0 {name=l8 lab=X}
 T {NAND3 pull-up} 370 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=MPW l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l9 lab=WLEN}
 C {devices/lab_pin.sym} 620 -80 2 0 {name=l10 lab=VDDP}
 C {devices/lab_pin.sym} 620 -50 2 0 {name=l11 lab=VDDP}
 C {devices/lab_pin.sym} 620 -20 2 0 {name=l12 lab=X}
-T {WLEN pull-up: X rise kills the WL; wider than PA/PB} 670 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNW l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WLEN pull-up: X rising is the word line's kill, so it is the widest pull-up} 670 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l13 lab=WLEN}
 C {devices/lab_pin.sym} 20 120 2 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 180 2 0 {name=l16 lab=N1}
-T {WLEN, the late input, next to X; 3 in series pull X (~14 fF) down in ~40 ps} 70 130 0 0 0.15 0.15 {}
+T {WLEN, the late input, next to X; narrow to keep WLEN light (17 rows)} 70 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 20 220 2 0 {name=l18 lab=N1}
@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 620 220 2 0 {name=l30 lab=Y}
 C {devices/lab_pin.sym} 620 250 2 0 {name=l31 lab=VDDP}
 C {devices/lab_pin.sym} 620 280 2 0 {name=l32 lab=WL}
 T {WL pull-up, 2 x 6u in series: 32 access gates + 10 fF wire (~55 fF)} 670 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MND l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MND l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l33 lab=X}
 C {devices/lab_pin.sym} 620 370 2 0 {name=l34 lab=WL}
 C {devices/lab_pin.sym} 620 400 2 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 620 430 2 0 {name=l36 lab=VSS}
-T {WL pull-down: the kill edge, ~55 fF below Vt in ~60 ps} 670 380 0 0 0.15 0.15 {}
+T {WL pull-down: the kill edge, ~55 fF to 50% in ~45 ps} 670 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l37 lab=ISO}
 C {devices/lab_pin.sym} 920 370 2 0 {name=l38 lab=WL}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-REPLICA_ON_RWL = 8  # k, set together with the RBL detector in pw_rtim
+REPLICA_ON_RWL = 7  # k, set together with the RBL detector in pw_rtim
 
 # estimated wire C in fF, basis in the header below
 C_BITLINE = 9.2
