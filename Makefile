@@ -75,3 +75,11 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 
 test-seq:
 	python3 -m pytest -q tests/test_verilog2spice.py
+
+# crossings
+# The RBL detector alone at every corner and at the crossings of the specification's ranges.
+# Outside CI; doc/failures.md records its table.
+.PHONY: crossings-detector
+
+crossings-detector: build/xschem/pw_rtim.spice
+	python3 tools/sweep_detector.py | tee build/crossings-detector.md
