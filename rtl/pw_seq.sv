@@ -1,106 +1,112 @@
-// pw_seq: Pinwake access and power sequencer, always-on VDD domain.
-//
-// One rising CLK edge starts an access. The sequencer registers the address and data, times the
-// word-line window from a chain of kit delay cells, and runs the periphery header and isolation
-// for sleep and wake. Every state flop runs on gclk, which stops while the periphery is gated off.
-//
-//   acc   = CS & READY & ~SLEEP at the rising edge (READY as it was before the edge)
-//   PRE_N = clk_a | clk_a_dly   precharge released at the edge, back on one chain delay after the fall
-//   WLGO  = clk_a & clk_a_dly   word lines allowed once the decode has settled, off at the fall
-//   WE_P  = clk_d & clk_a_dly   write pulse once D_Q is valid, off at the fall
-//   HDR_N = asleep_q & SLEEP    combinational from the pin: the header turns on as soon as SLEEP falls
-//
-// Kit cells instantiated by name (kept through synthesis): the latch clock gates sg13g2_lgcp_1,
-// the delay chain sg13g2_dlygate4sd*_1 and the buffers on the heavy periphery nets.
+// Pinwake access and power sequencer
+
 module pw_seq (
-    input  logic        CLK,    // 100 MHz; may run during sleep
-    input  logic        RST_N,  // asynchronous, low active: wake sequence, header on, ISO held
+    input  logic        CLK,
+    input  logic        RST_N,
     input  logic        CS,
     input  logic        WE,
     input  logic        SLEEP,
     input  logic [3:0]  ADDR,
     input  logic [15:0] DIN,
-    output logic [3:0]  A_Q,    // registered address, to the predecoders
-    output logic [15:0] D_Q,    // registered write data, to the write drivers
-    output logic        WLGO,   // word-line window, to pw_rtim
-    output logic        RD,     // read cycle, a level through the cycle
-    output logic        PRE_N,  // bitline precharge, low = precharge on
-    output logic        WE_P,   // write pulse, to the write drivers
-    output logic        ISO,    // 1 = periphery outputs clamped (VDDP may be collapsed)
-    output logic        HDR_N,  // 0 = periphery header on
-    output logic        READY   // 1 = an access at the next rising edge is accepted
+    output logic [3:0]  A_Q,
+    output logic [15:0] D_Q,
+    output logic        WLGO,
+    output logic        RD,
+    output logic        PRE_N,
+    output logic        WE_P,
+    output logic        ISO,
+    output logic        HDR_N,
+    output logic        READY
 );
 
-  logic gclk, clk_a, clk_d, clk_a_dly;
-  logic ready_q, asleep_q, rd_q, iso_q;
-  logic hdr_n_i, gclk_en, acc, wr_en;
-  logic pre_n_i, we_p_i, wlgo_i;
-  logic dly_1;
+  logic gclk, gclk_en, gclk_dly, dly_1, dly_2, pre_i;
+  logic ready_q, asleep_q, acc_q, we_q, iso_q;
+  logic hdr_n_i, acc, window_n, d_open, wr, cs_dly, we_dly, sleep_dly;
+  logic we_p_i;
+  logic [15:0] din_dly;
+  logic [3:0]  addr_dly;
 
-  // ---- sleep control and the main clock gate -------------------------------------------------
-  assign hdr_n_i   = asleep_q & SLEEP;
-  assign gclk_en = ~hdr_n_i;
+  // Clock gate
+  // One gate for every flop, shut only while the header is off. Its enable takes SLEEP
+  // straight from the pin, because the gate's own latch closes at the pin's edge.
+  assign hdr_n_i = asleep_q & SLEEP;
+  sg13g2_nand2_1 u_en (.Y(gclk_en), .A(SLEEP), .B(asleep_q));
+  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(CLK), .GATE(gclk_en));
 
-  // Latch-based gate: its enable is sampled while CLK is low, so gclk never glitches.
-  sg13g2_lgcp_1 u_cg_main (.GCLK(gclk), .CLK(CLK), .GATE(gclk_en));
+  // Control inputs to the flops
+  // Each passes a delay cell that moves the clock gate's insertion from hold into setup.
+  sg13g2_dlygate4sd1_1 u_dly_cs    (.X(cs_dly),    .A(CS));
+  sg13g2_dlygate4sd1_1 u_dly_we    (.X(we_dly),    .A(WE));
+  sg13g2_dlygate4sd1_1 u_dly_sleep (.X(sleep_dly), .A(SLEEP));
 
+  // Sleep state and access
+  // An access is decided from CS, SLEEP and READY as it was before the edge.
+  assign acc = cs_dly & ready_q & ~sleep_dly;
   always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       ready_q  <= 1'b0;
-      asleep_q <= 1'b0;   // header on during and after reset
-      rd_q     <= 1'b0;
+      asleep_q <= 1'b0;
+      acc_q    <= 1'b0;
+      we_q     <= 1'b0;
     end else begin
-      ready_q  <= ~SLEEP;
-      asleep_q <= SLEEP & ~ready_q;
-      rd_q     <= acc & ~WE;
+      ready_q  <= ~sleep_dly;
+      asleep_q <= sleep_dly & ~ready_q;
+      acc_q    <= acc;
+      we_q     <= we_dly;
     end
   end
+  assign wr = acc_q & we_q;
 
-  // ISO changes on the falling edge: half a cycle after the sleep edge it clamps, half a cycle
-  // after the wake edge (VDDP settled) it releases.
+  // Clamp half a cycle after the sleep edge, release half a cycle after the wake edge
   always_ff @(negedge gclk or negedge RST_N) begin
     if (!RST_N) iso_q <= 1'b1;
     else        iso_q <= ~ready_q;
   end
 
-  // ---- access clocks ----------------------------------------------------------------------------
-  assign acc   = CS & ready_q & ~SLEEP;
-  assign wr_en = acc & WE;
-
-  sg13g2_lgcp_1 u_cg_addr (.GCLK(clk_a), .CLK(gclk), .GATE(acc));    // reads and writes
-  sg13g2_lgcp_1 u_cg_data (.GCLK(clk_d), .CLK(gclk), .GATE(wr_en));  // writes only
-
-  always_ff @(posedge clk_a or negedge RST_N) begin
-    if (!RST_N) A_Q <= '0;
-    else        A_Q <= ADDR;
+  // Address flops
+  // The delay cell in front moves the clock gate's insertion from hold into setup; the
+  // stronger flop drives the predecoder's 10 um of gate.
+  for (genvar i = 0; i < 4; i++) begin : g_addr
+    sg13g2_dlygate4sd1_1 u_dly (.X(addr_dly[i]), .A(ADDR[i]));
+    sg13g2_dfrbpq_2 u_ff (.Q(A_Q[i]), .CLK(gclk), .D(addr_dly[i]), .RESET_B(RST_N));
   end
 
-  always_ff @(posedge clk_d or negedge RST_N) begin
-    if (!RST_N) D_Q <= '0;
-    else        D_Q <= DIN;
+  // Decode delay
+  // Covers A_Q clock to output, the predecoder and the row NAND3. The pin timing bench
+  // measures what is left of it with ADDR at its setup limit, the strobe order row in the
+  // pattern at every corner.
+  sg13g2_dlygate4sd1_1 u_dly0 (.X(dly_1),    .A(gclk));
+  sg13g2_dlygate4sd1_1 u_dly1 (.X(dly_2),    .A(dly_1));
+  sg13g2_dlygate4sd1_1 u_dly2 (.X(gclk_dly), .A(dly_2));
+
+  // Access window, from the edge until the delayed clock falls after the word lines
+  sg13g2_nor2_2 u_window (.Y(window_n), .A(gclk), .B(gclk_dly));
+  assign d_open = window_n;
+  assign we_p_i = gclk & gclk_dly & wr;
+
+  // WLGO only for an access, because idle edges open the window too
+  sg13g2_and3_2 u_wlgo (.X(WLGO), .A(gclk), .B(gclk_dly), .C(acc_q));
+
+  // Write data latches
+  // Transparent outside the window, so D_Q holds from the edge until the write drivers are
+  // off. Each DIN passes a delay cell first, which moves the latch's late close from hold
+  // into setup at the pins.
+  for (genvar i = 0; i < 16; i++) begin : g_din
+    sg13g2_dlygate4sd3_1 u_dly (.X(din_dly[i]), .A(DIN[i]));
+    sg13g2_dlhq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE(d_open));
   end
 
-  // Decode-settle delay: A_Q clock-to-output plus predecoder and row NAND3 plus margin.
-  // sd3 (about 0.40 ns tt) + sd1 (about 0.13 ns tt); all delays scale with the flops across corners.
-  sg13g2_dlygate4sd3_1 u_dly0 (.X(dly_1),     .A(clk_a));
-  sg13g2_dlygate4sd1_1 u_dly1 (.X(clk_a_dly), .A(dly_1));
-
-  assign pre_n_i = clk_a | clk_a_dly;
-  assign wlgo_i  = clk_a & clk_a_dly;
-  assign we_p_i  = clk_d & clk_a_dly;
-
-  // ---- output drive -----------------------------------------------------------------------------
-  // PRE_N: 17 pw_pre, about 60 fF of gates plus 30 fF wire; WE_P: 16 write drivers, 40 + 30 fF;
-  // ISO: row clamps, pw_dout and pw_rtim, 40 + 30 fF. buf_4 gives about 0.1 ns edges into 90 fF.
-  sg13g2_buf_4 u_buf_pre  (.X(PRE_N), .A(pre_n_i));
+  // Periphery drive
+  // PRE_N carries 17 precharge gates and 12 fF; its own NOR keeps the inverter's input off
+  // the latches' gate line.
+  sg13g2_nor2_1 u_pre (.Y(pre_i), .A(gclk), .B(gclk_dly));
+  sg13g2_inv_8 u_drv_pre  (.Y(PRE_N), .A(pre_i));
   sg13g2_buf_4 u_buf_wep  (.X(WE_P),  .A(we_p_i));
   sg13g2_buf_4 u_buf_iso  (.X(ISO),   .A(iso_q));
-  sg13g2_buf_1 u_buf_wlgo (.X(WLGO),  .A(wlgo_i));   // pw_rtim only, about 5 fF
-  // HDR_N: the header's gate, 340 um of L = 0.18 um PMOS, about 0.9 pF; buf_4 turns it on in about
-  // 1 ns, which also spreads the periphery's inrush at wake.
+  // HDR_N drives about 0.9 pF of header gate; buf_4 spreads the wake inrush over about 1 ns.
   sg13g2_buf_4 u_buf_hdr  (.X(HDR_N), .A(hdr_n_i));
 
-  assign RD    = rd_q;
+  assign RD    = acc_q & ~we_q;
   assign READY = ready_q;
 
 endmodule
