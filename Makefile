@@ -74,7 +74,12 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 	python3 tools/verilog2spice.py $< $(SEQ_STDCELL_SPICE) --ports "$(SEQ_PORTS)" -o $@
 
 test-seq:
-	python3 -m pytest -q tests/test_verilog2spice.py
+	python3 -m pytest -q tests/test_verilog2spice.py tests/test_pin_timing.py
+
+# The pin timing bench and its plan, typed out from their generator
+.PHONY: pins-bench
+pins-bench:
+	python3 benches/gen_pins.py
 
 # crossings
 # The RBL detector alone at every corner and at the crossings of the specification's ranges.

@@ -2,9 +2,10 @@
 # From the repository root:  TMPDIR=/tmp yosys -c tools/synth_seq.tcl
 # Writes build/seq/pw_seq.v (gate level, no attributes) for tools/verilog2spice.py.
 #
-# The kit cells that the RTL instantiates by name (clock gates, delay chain, output buffers) come
-# in as Liberty blackboxes and pass through unchanged. Flops map to sg13g2_dfrbpq_1 (Q only, so
-# no output pin is left open); scan, set/reset and dual-output flops are kept out.
+# The kit cells that the RTL instantiates by name (the clock gate, delay cells, DIN latches, address
+# flops and output drivers) come in as Liberty blackboxes and pass through unchanged. The other flops
+# map to sg13g2_dfrbpq_1 (Q only, so no output pin is left open); scan, set/reset and dual-output
+# flops are kept out.
 yosys -import
 
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
