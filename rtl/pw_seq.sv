@@ -21,7 +21,7 @@ module pw_seq (
 
   logic gclk, gclk_en, gclk_dly, dly_1, dly_2, pre_i;
   logic ready_q, asleep_q, acc_q, we_q, iso_q;
-  logic hdr_n_i, acc, window_n, d_open, wr, cs_dly, we_dly, sleep_dly;
+  logic hdr_n_i, acc, d_open, wr, cs_dly, we_dly, sleep_dly, gclk_n, we_l;
   logic we_p_i;
   logic [15:0] din_dly;
   logic [3:0]  addr_dly;
@@ -58,7 +58,8 @@ module pw_seq (
   assign wr = acc_q & we_q;
 
   // Clamp half a cycle after the sleep edge, release half a cycle after the wake edge
-  always_ff @(negedge gclk or negedge RST_N) begin
+  sg13g2_inv_1 u_gclk_n (.Y(gclk_n), .A(gclk));
+  always_ff @(posedge gclk_n or negedge RST_N) begin
     if (!RST_N) iso_q <= 1'b1;
     else        iso_q <= ~ready_q;
   end
@@ -79,28 +80,27 @@ module pw_seq (
   sg13g2_dlygate4sd1_1 u_dly1 (.X(dly_2),    .A(dly_1));
   sg13g2_dlygate4sd1_1 u_dly2 (.X(gclk_dly), .A(dly_2));
 
-  // Access window, from the edge until the delayed clock falls after the word lines
-  sg13g2_nor2_2 u_window (.Y(window_n), .A(gclk), .B(gclk_dly));
-  assign d_open = window_n;
   assign we_p_i = gclk & gclk_dly & wr;
 
   // WLGO only for an access, because idle edges open the window too
   sg13g2_and3_2 u_wlgo (.X(WLGO), .A(gclk), .B(gclk_dly), .C(acc_q));
 
   // Write data latches
-  // Transparent outside the window, so D_Q holds from the edge until the write drivers are
-  // off. Each DIN passes a delay cell first, which moves the latch's late close from hold
-  // into setup at the pins.
+  // They close at the edge of a write and open again when the delayed clock falls, after the
+  // write drivers are off; on reads they stay open, which saves their clock energy. we_l holds
+  // WE through the high phase so that the closing gate cannot glitch. Each DIN passes a delay
+  // cell first, which moves the latch's late close from hold into setup at the pins.
+  sg13g2_dlhq_1 u_we_lat (.Q(we_l), .D(we_dly), .GATE(gclk_n));
+  sg13g2_a22oi_1 u_d_open (.Y(d_open), .A1(gclk), .A2(we_l), .B1(gclk_dly), .B2(wr));
   for (genvar i = 0; i < 16; i++) begin : g_din
     sg13g2_dlygate4sd3_1 u_dly (.X(din_dly[i]), .A(DIN[i]));
     sg13g2_dlhq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE(d_open));
   end
 
   // Periphery drive
-  // PRE_N carries 17 precharge gates and 12 fF; its own NOR keeps the inverter's input off
-  // the latches' gate line.
+  // PRE_N carries 17 precharge gates and 12 fF
   sg13g2_nor2_1 u_pre (.Y(pre_i), .A(gclk), .B(gclk_dly));
-  sg13g2_inv_8 u_drv_pre  (.Y(PRE_N), .A(pre_i));
+  sg13g2_inv_4 u_drv_pre  (.Y(PRE_N), .A(pre_i));
   sg13g2_buf_4 u_buf_wep  (.X(WE_P),  .A(we_p_i));
   sg13g2_buf_4 u_buf_iso  (.X(ISO),   .A(iso_q));
   // HDR_N drives about 0.9 pF of header gate; buf_4 spreads the wake inrush over about 1 ns.
