@@ -21,7 +21,8 @@ module pw_seq (
 
   logic gclk, gclk_en, gclk_dly, dly_1, dly_2, pre_i;
   logic ready_q, asleep_q, acc_q, we_q, iso_q;
-  logic hdr_n_i, acc, d_open, wr, cs_dly, we_dly, sleep_dly, gclk_n, we_l;
+  logic hdr_n_i, acc, wr, cs_dly, we_dly, sleep_dly, gclk_n, we_l;
+  logic write_edge_n, write_hold_n, d_close;
   logic we_p_i;
   logic [15:0] din_dly;
   logic [3:0]  addr_dly;
@@ -88,13 +89,16 @@ module pw_seq (
   // Write data latches
   // They close at the edge of a write and open again when the delayed clock falls, after the
   // write drivers are off; on reads they stay open, which saves their clock energy. we_l holds
-  // WE through the high phase so that the closing gate cannot glitch. Each DIN passes a delay
-  // cell first, which moves the latch's late close from hold into setup at the pins.
-  sg13g2_dlhq_1 u_we_lat (.Q(we_l), .D(we_dly), .GATE(gclk_n));
-  sg13g2_a22oi_1 u_d_open (.Y(d_open), .A1(gclk), .A2(we_l), .B1(gclk_dly), .B2(wr));
+  // WE through the high phase so that the closing gate cannot glitch, and the NAND2_2 gives the
+  // closing edge the drive of one strong stage. Each DIN passes a delay cell first, which moves
+  // the latch's close from hold into setup at the pins. The data need no reset.
+  sg13g2_dlhq_1  u_we_lat  (.Q(we_l), .D(we_dly), .GATE(gclk_n));
+  sg13g2_nand2_1 u_w_edge  (.Y(write_edge_n), .A(gclk), .B(we_l));
+  sg13g2_nand2_1 u_w_hold  (.Y(write_hold_n), .A(gclk_dly), .B(wr));
+  sg13g2_nand2_2 u_d_close (.Y(d_close), .A(write_edge_n), .B(write_hold_n));
   for (genvar i = 0; i < 16; i++) begin : g_din
     sg13g2_dlygate4sd3_1 u_dly (.X(din_dly[i]), .A(DIN[i]));
-    sg13g2_dlhq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE(d_open));
+    sg13g2_dllrq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE_N(d_close), .RESET_B(1'b1));
   end
 
   // Periphery drive
