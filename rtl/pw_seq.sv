@@ -98,7 +98,7 @@ module pw_seq (
   sg13g2_nand2_2 u_d_close (.Y(d_close), .A(write_edge_n), .B(write_hold_n));
   for (genvar i = 0; i < 16; i++) begin : g_din
     sg13g2_dlygate4sd3_1 u_dly (.X(din_dly[i]), .A(DIN[i]));
-    sg13g2_dllrq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE_N(d_close), .RESET_B(1'b1));
+    sg13g2_dllrq_1 u_lat (.Q(D_Q[i]), .D(din_dly[i]), .GATE_N(d_close), .RESET_B(RST_N));
   end
 
   // Periphery drive
