@@ -25,11 +25,20 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   gate in the loop takes 45 to 70 ps at tt, and RBL fell through the detector's low trip slowly.
   Fix: k = 8 (the RWL dummy load became 32 - 2k = 16 gates), a wider detector at the same ratio and
   wider latch, WLEN and SAE gates. The block bench then gave 0.38 VDD at tt.
-- **Bitline swing over the limit in the whole macro (open).** With the macro's own bitlines (about
-  14 fF, lighter than the 20 fF of the block bench) the slope is about 1.2 V/ns, and the word line
-  stays on about 0.27 ns after SAE, so a read swings 0.56 VDD at tt (limit 0.45). The differential
-  at SAE is 420 mV against the 100 mV row, so there is room to end the word line much earlier: the
-  path from the detector to the word line's fall has six gates.
+- **Bitline swing over the limit in the whole macro.** With the macro's own bitlines (about 14 fF)
+  the slope is about 1.2 V/ns, and the first loop kept the word line on about 0.27 ns after SAE, so a
+  read swung 0.55 VDD at tt (limit 0.45) with 383 mV at SAE. RBL fell through a ratioed detector's
+  low trip, and six gates separated the detector from the word line's fall. Fix: a static CMOS
+  detector on RBL whose own NOR2 turns WLEN off, the latch beside that path instead of in it, SAE
+  from the detector through an OAI21 and its driver, and k = 7. The read bench gives 0.28 to 0.32
+  VDD over the five corners (schematic, signoff sim read at each corner).
+- **The first static detector was too slow.** With a 4/0.75 um detector, a 4 um kill NMOS and the
+  first row driver, 350 ps passed from RBL's 50% point to the word line's fall: 90 ps in the
+  detector as RBL passes its trip, 55 ps to WLEN, and 160 ps in the row driver, whose X node rose
+  through a 1 um PMOS and whose word line fell through a 2 um NMOS. The read bench gave 0.445 VDD at
+  tt. Fix: an 8/1 um detector, a 12 um kill NMOS with a smaller pull-up stack, the SAE gate's DET
+  inputs halved to spare DET, and in pw_wldrv a 3 um WLEN pull-up, a 4 um word-line pull-down and a
+  1 um WLEN NMOS. The word line now rises about 70 ps later at tt, which the access time can spare.
 - **pw_dout was slow on a read of 0.** The first latch drove one node from each side, so a 0 took
   four stages (258 ps from SA to DOUT at tt). Fix: PMOS pairs gated by SO/SOB and a local not-SAE
   drive both latch nodes on every read (160 ps).
@@ -37,10 +46,17 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   (0.15 x 0.9 um) is about 0.67 fF of gate, 1.3 to 1.6 fF with overlap, so a word line carries about
   50 fF. Fix: the RWL dummy load is 16 copies of the access gate.
 
-- **RBL driven below ground (open).** When RWL falls at the end of a read, the eight replica cells'
-  access devices couple RBL, which then floats near 0 V, down to about -0.24 V at tt (read bench). The
-  precharge restores it before the next access; it has not caused a failure, but it sits close to
-  forward-biasing the junctions on RBL at a faster corner.
+- **RBL driven below ground.** When RWL fell at the end of a read, the eight replica cells' access
+  devices coupled RBL, which by then sat at 0 V, down to -0.24 V at tt (read bench). Fix: RWL now
+  falls about 0.2 ns after the detector trips, so RBL stops above ground. k sets how far it falls in
+  that time: at k = 8 RBL reached -0.086 V at sf and -0.082 V at ff, against -0.043 V and -0.017 V at
+  k = 7 (read bench, schematic). The read bench prints the lowest level as rbl_min_v, and the row
+  rbl_undershoot holds it above -0.1 V.
+- **k was not set by the differential.** The plan sized k from the differential at sf -40 C and the
+  swing at fs 105 C. With the detector one gate from WLEN, the differential at SAE is 258 mV or more
+  in every sense run that finished, so it bounds nothing. The swing sets the lowest k (0.324 VDD at
+  tt with k = 6) and RBL's undershoot at sf and ff the highest, so k = 7 was chosen. The detector
+  sweep and the runs behind this are in the replica loop results.
 - **A swap of two predecode lines reads back correctly.** The pattern bench's bit count cannot see a
   row permutation, because writes and reads go through the same wrong decode. The bench's check of
   unselected word lines sees it (1.23 V on a row the cycle does not select), so the word-line glitch
@@ -56,11 +72,49 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   and NOR devices (134 ps tt, 212 ps ss). Each address input now carries about 10 um of gate.
 - **Yosys reorders the module's ports** (ADDR first). Fix: verilog2spice.py takes the port order
   and checks it against the module's ports.
-- **Sequencer budgets missed (open).** CLK to PRE_N released is 543 ps at tt (budget 250 ps): two
-  latch clock gates in series, then an OR and a buffer. Its read energy is 0.74 to 0.77 pJ (budget
-  0.50 pJ) and its sleep leakage 5.3 nA a bit (budget 2 nA a bit), both mostly from 24 reset flops.
-  Fixes to try: the address flops and PRE_N on one gate level, DIN captured in the write drivers on
-  VDDP, no reset on A_Q and D_Q.
+- **Sequencer budgets missed (open in part).** The first cut put two latch clock gates in series
+  ahead of every flop, so CLK to PRE_N released took 543 ps at tt and the inputs had to be held 0.5
+  ns (tt) to 0.85 ns (ss). Its read energy was 0.74 to 0.77 pJ from 24 reset flops. Fixed: one clock
+  gate now clocks every flop, DIN is held in latches, and every input passes a delay cell matched to
+  the gate, so hold is at most 0.094 ns and setup at most 0.11 ns at the five corners and at ss -40 C
+  (pin timing bench). Still open: the sequencer takes 0.68 pJ a read against its 0.50 pJ budget,
+  the macro 2.45 pJ against the specification's 2.0 pJ (energy bench at tt), CLK to the word line is
+  about 1.2 ns at tt against 0.60 ns, and the 23 input delay cells leave the sequencer with 944
+  devices against 924.
+- **Two clock gates on the pin.** A first revision gave the control flops and the access flops each
+  a clock gate on CLK. In sleep both gates' clock inputs would toggle at 100 MHz, about 5 fF each, or
+  about 3 nA a bit more at ff 1.32 V 105 C. Fix: one gate, shut only while the header is off; WLGO
+  and WE_P are qualified by the registered access, so an idle edge fires nothing.
+- **DIN latches closed 0.3 ns after the edge.** With their gate driven by an inv_1 behind an OR2,
+  the latches still took a DIN move 0.30 ns after the edge at tt (hold 0.38 ns). Fix: the gate comes
+  from one cell behind the clock gate, and each DIN passes a dlygate4sd3.
+- **SLEEP taken one cycle early at ss -40 C.** SLEEP, CS and WE went straight to flops behind the
+  clock gate. At ss -40 C a SLEEP move 0.12 ns after the edge was taken, READY fell and the next
+  access was lost (pin timing bench, five wrong outcomes). Fix: a delay cell on each on its way to
+  the flops; SLEEP still reaches the clock gate's own enable directly, whose latch closes at the pin's
+  edge.
+- **DIN latches cost 0.31 pJ a read.** Closed at every access, the sixteen latches' gates took 0.31
+  of the sequencer's 1.03 pJ a read (scratch runs of the sequencer alone with the energy bench's eight
+  reads). Fix: they close only at a write's edge, with WE held in a latch through the high phase so
+  that the closing gate cannot glitch.
+- **A slow closing gate gave the DIN latches back their hold.** Closed through one AOI22_1, the
+  latches took DIN moves 0.21 ns after the edge at tt and past the bench's grid at ss -40 C; an
+  AOI21_2 gave 0.198 ns at ss -40 C. Both close through two NMOS in series. Fix: a NAND2 of the clock
+  and the held WE, then a NAND2_2 into latches that are transparent while their gate is low, which
+  gives 0.139 ns at ss -40 C against 0.15 ns. The rising and the falling DIN differ by about 0.1 ns
+  at that corner, because the dlygate4sd3's long-channel stages are not symmetric, so the one of
+  the two that passes the delay cell faster sets the hold. Splitting the latches over two NAND2_2
+  did not help (0.163 ns).
+- **A tie cell slowed the pattern tenfold.** With the DIN latches' reset pin on the kit's tiehi
+  cell, 30 ns of the pattern bench took 12 minutes at tt and the full run passed its 40-minute limit;
+  with the pin on RST_N, 2 minutes for the same 453 time points (scratch copies of the run). Why the
+  tie cell costs so much was not traced. Fix: RST_N, which the data do not need but which costs
+  nothing.
+- **Decode margin read wrong in swept cycles.** Taken in the cycles where ADDR bits move at swept
+  offsets, WLGO came 0.03 to 0.06 ns before the last predecoder move at ss -40 C: a bit that lands at
+  the flop's capture boundary pushes its clock-to-output out. Held to the setup limit, ADDR gives
+  0.13 ns or more, so the bench now takes the decode order from two cycles whose ADDR moves exactly
+  0.3 ns before the edge.
 
 ## Integration
 
@@ -83,3 +137,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   failing time and look for a node with no capacitance or a device driven outside its model's range.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
+- **Sense runs that stop at the sense event (open).** With the revised loop, the sense bench at ss
+  stopped with "timestep too small" at vdd_macro 1.86 ns after the first read's edge in samples 1 and
+  8, as the sense amplifiers fire, and at fs sample 8 spent over 20 minutes in gmin stepping under
+  the .ic on the output latches (without that .ic it finished, 319 mV). Both belong with the pattern
+  runs above and with the start state of the benches.
