@@ -91,7 +91,8 @@ module pw_seq (
   // write drivers are off; on reads they stay open, which saves their clock energy. we_l holds
   // WE through the high phase so that the closing gate cannot glitch, and the NAND2_2 gives the
   // closing edge the drive of one strong stage. Each DIN passes a delay cell first, which moves
-  // the latch's close from hold into setup at the pins. The data need no reset.
+  // the latch's close from hold into setup at the pins. The data need no reset; the latches'
+  // reset pin takes RST_N because a kit tie cell there slowed the pattern bench tenfold.
   sg13g2_dlhq_1  u_we_lat  (.Q(we_l), .D(we_dly), .GATE(gclk_n));
   sg13g2_nand2_1 u_w_edge  (.Y(write_edge_n), .A(gclk), .B(we_l));
   sg13g2_nand2_1 u_w_hold  (.Y(write_hold_n), .A(gclk_dly), .B(wr));
