@@ -109,10 +109,10 @@ The limits are 0.3 ns of setup and 0.15 ns of hold at every condition. A setup o
 move up to the edge itself is still taken. Each condition takes about 1.5 to 3.5 minutes of CPU
 (signoff sim pins, one thread).
 
-The sequencer maps to 944 devices (924 in the first cut): the sixteen DIN latches save 192 against reset flops,
-and the 23 input delay cells cost 184. With it, the pattern bench at tt reads 256 of 256 bits, holds
-DOUT through every write, and gives a least strobe margin of 0.141 ns (WLGO after the decode), in
-780 s of CPU on one thread (signoff sim pattern, no mismatch).
+The sequencer maps to 944 devices (924 in the first cut): the sixteen DIN latches save 192 against
+reset flops, and the 23 input delay cells cost 184. With it, the pattern bench at tt reads 256 of
+256 bits, holds DOUT through every write, and gives a least strobe margin of 0.141 ns (WLGO after
+the decode), in 780 s of CPU on one thread (signoff sim pattern, no mismatch).
 
 Because DIN now settles in a transparent latch before the edge, the pattern bench's data strobe
 (WE_P after the last D_Q move) finds no D_Q move after the edge and gives no figure; the order it
