@@ -80,7 +80,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   (pin timing bench). Still open: the sequencer takes 0.68 pJ a read against its 0.50 pJ budget,
   the macro 2.45 pJ against the specification's 2.0 pJ (energy bench at tt), CLK to the word line is
   about 1.2 ns at tt against 0.60 ns, and the 23 input delay cells leave the sequencer with 944
-  devices against 924.
+  devices against 924. The sleep current rose from 19.0 to 21.1 nA a bit at ff 1.32 V 105 C (leak
+  bench), still under the specification's 25 nA.
 - **Two clock gates on the pin.** A first revision gave the control flops and the access flops each
   a clock gate on CLK. In sleep both gates' clock inputs would toggle at 100 MHz, about 5 fF each, or
   about 3 nA a bit more at ff 1.32 V 105 C. Fix: one gate, shut only while the header is off; WLGO
