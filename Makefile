@@ -74,7 +74,7 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 	python3 tools/verilog2spice.py $< $(SEQ_STDCELL_SPICE) --ports "$(SEQ_PORTS)" -o $@
 
 test-seq:
-	python3 -m pytest -q tests/test_verilog2spice.py
+	python3 -m pytest -q tests/test_verilog2spice.py tests/test_pin_timing.py
 
 # drawn core
 # Magic draws the cells and places the array; k follows the schematic's generator.
@@ -93,3 +93,16 @@ build/layout/pw_array.gds: layout/pw_array.tcl macro/gen_array.py
 # The layout picture in the documents, redrawn by hand after a layout change
 layout-picture: build/layout/pw_array.gds
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd out=doc/img/pw_array.png
+
+# The pin timing bench and its plan, typed out from their generator
+.PHONY: pins-bench
+pins-bench:
+	python3 benches/gen_pins.py
+
+# crossings
+# The RBL detector alone at every corner and at the crossings of the specification's ranges.
+# Outside CI; doc/failures.md records its table.
+.PHONY: crossings-detector
+
+crossings-detector: build/xschem/pw_rtim.spice
+	python3 tools/sweep_detector.py | tee build/crossings-detector.md
