@@ -211,8 +211,32 @@ def test_leakage_is_the_mean_over_the_last_tenth(tmp_path):
     write_wrdata(tmp_path / "leak.dat", {"time": time, "v(vsup)": np.full_like(time, VDD),
                                          "i(vsup)": -current, "v(vddp)": np.full_like(time, 0.2)})
     write_stim(tmp_path, "leak", [{"edge_ns": 5.0, "op": "idle"}])
+    (tmp_path / "leak.json").write_text(json.dumps({
+        **json.loads((tmp_path / "leak.json").read_text()), "released_ns": 17.0}))
     values = measure.figures("leak", tmp_path, tmp_path)
     assert values["i_sleep_na_per_bit"] == pytest.approx(10.0, rel=0.01)
+    assert values["vddp_released_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_leakage_without_release_time_fails(tmp_path):
+    time = np.arange(0, 200 * NS, 0.1 * NS)
+    write_wrdata(tmp_path / "leak.dat", {"time": time, "v(vsup)": np.full_like(time, VDD),
+                                         "i(vsup)": np.full_like(time, -1e-6), "v(vddp)": np.zeros_like(time)})
+    write_stim(tmp_path, "leak", [{"edge_ns": 5.0, "op": "idle"}])
+    with pytest.raises(measure.MeasureError):
+        measure.figures("leak", tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("levels", [(0.05, 0.3), (0.3, 0.05)])
+def test_vddp_at_wake_is_the_highest_as_sleep_falls(levels):
+    time = np.arange(0, 80 * NS, STEP)
+    # VDDP sits at each level until SLEEP falls at 20 and 60 ns, then rises to VDD within 1 ns
+    vddp = np.where(time < 40 * NS, levels[0] + ramp(time, 20.0, 21.0, 0, VDD - levels[0]),
+                    levels[1] + ramp(time, 60.0, 61.0, 0, VDD - levels[1]))
+    waves = {"time": time, "v(vddp)": vddp}
+    description = {"period_ns": 10.0}
+    cycles = [{"wake_edge_ns": 25.0}, {"wake_edge_ns": 65.0}]
+    assert measure.vddp_at_wake(waves, description, cycles) == pytest.approx(0.3, abs=1e-3)
 
 
 def test_energy_per_read(tmp_path):

@@ -393,6 +393,17 @@ def sense(waves, description, run):
     }
 
 
+def vddp_at_wake(waves, description, cycles):
+    """Highest VDDP, in V, as SLEEP falls at the pin half a cycle ahead of each wake edge.
+
+    The header turns on with SLEEP's level, so this is the gated supply that each wake starts from.
+    """
+    time = vector(waves, "time")
+    vddp = vector(waves, "v(vddp)")
+    half = description["period_ns"] / 2
+    return max(value_at(time, vddp, (cycle["wake_edge_ns"] - half) * 1e-9) for cycle in cycles)
+
+
 def wake(waves, description, run):
     vdd = supply(waves)
     period = description["period_ns"]
@@ -427,6 +438,7 @@ def wake(waves, description, run):
         "t_wake_ns": worst,
         "dout_cleared_bits": cleared,
         "bits_retained": retained(cells, description["final"], vdd),
+        "vddp_at_wake_v": vddp_at_wake(waves, description, wakes),
     }
 
 
@@ -437,9 +449,13 @@ def leak(waves, description, run):
     if np.count_nonzero(tail) < 2:
         raise MeasureError("leak: too few points in the last tenth")
     mean = integrate(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    vddp = vector(waves, "v(vddp)")
+    if "released_ns" not in description:
+        raise MeasureError("leak: the stimulus gives no time at which VDDP is released")
     return {
         "i_sleep_na_per_bit": mean / (WORDS * BITS) * 1e9,
-        "vddp_end_v": float(vector(waves, "v(vddp)")[-1]),
+        "vddp_released_v": value_at(time, vddp, description["released_ns"] * 1e-9),
+        "vddp_end_v": float(vddp[-1]),
     }
 
 
