@@ -85,15 +85,18 @@ BENCHES = {
         discharge=True),
 }
 
-# ngspice caps the time step at the print step unless told; 100 ps gave the same differential
-# within 1.2% of a 20 ps cap, with a third of the points
-# direct Newton and gmin stepping took 143 s of a 209 s read; source stepping alone takes 52 s.
-# With the default absolute tolerances, mismatch runs of the pattern at sf stopped with "timestep
-# too small" as the sense amplifiers fired; 0.1 nA and 10 uV let them through at the same cost.
-OPTIONS = "* operating point by source stepping alone; absolute tolerances 0.1 nA and 10 uV"
-# the read path alone finds its operating point by the default method: source stepping failed there
-TOLERANCES = "* absolute tolerances 0.1 nA and 10 uV"
-STEP = "* step ceiling 100 ps: the edges set finer steps where they need them"
+# ngspice caps the time step at the print step unless told. A 1 ns ceiling leaves the edges to the
+# truncation error: the pattern at tt gave the same figures within 0.4% as 100 ps, with 3,961
+# points in place of 5,746 and 604 s in place of 831 s.
+STEP = "* step ceiling 1 ns: the edges set finer steps where they need them"
+TRAN = ".tran 20p {tstop} 0 1n"
+
+# Direct Newton from zero fails (a singular matrix at a device's internal gate node), and ngspice's
+# transient op ends in NaN on some mismatch samples, so the operating point comes from source
+# stepping alone. Every latch of the periphery is held by the circuit's own reset, and only the
+# cells' storage takes .ic, so there is one answer.
+OPTIONS = "* operating point by source stepping alone; ngspice's default tolerances"
+OPTION_LINE = ".option gminsteps=0 noopiter"
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
@@ -122,8 +125,7 @@ def deck(name, spec):
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
-    lines += ["", OPTIONS, ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 noopiter", STEP, ".tran 20p {tstop} 0 100p", "", ".control",
-              "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", OPTIONS, OPTION_LINE, STEP, TRAN, "", ".control", "set wr_singlescale", "set wr_vecnames"]
     vectors = spec["vectors"]
     saved = list(vectors)
     if spec.get("finals"):
@@ -147,7 +149,8 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves, step=STEP, tolerances=TOLERANCES)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=OPTIONS,
+                        option_line=OPTION_LINE)
 
 
 SENSE = """* Pinwake sense bench
@@ -205,10 +208,10 @@ ciso iso 0 12f
 cwlen wlen 0 4f
 cisorows iso 0 2f
 
-{tolerances}
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+{options}
+{option_line}
 {step}
-.tran 20p {{tstop}} 0 100p
+{tran}
 
 .control
 set wr_singlescale
