@@ -66,20 +66,41 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 
 - **Operating point took 1,000 iterations.** The output latches and the replica latch had no start
   state, so Newton's method found no single answer and gmin stepping took 127 s of a 220 s sense run.
-  Fix: the stimulus writes .ic lines that start every pw_dout latch and the replica latch cleared
-  (9 s).
+  Fix: every bench starts with the periphery in its own reset (RST_N low, so ISO is high and WLGO
+  low; the read path alone drives ISO high for its first 2 ns), which clears both latches. Only the
+  cells' storage takes .ic. An earlier fix put .ic on the latches instead, which caused the sense
+  stall described below.
+- **Sense run at fs stuck in its operating point.** With .ic on every pw_dout latch and ISO low, the
+  sense run at fs, mismatch sample 2, spent more than 17 minutes in gmin stepping (stopped by hand),
+  while sample 1 took 2.5 minutes. Fix: the reset start above. The same run then takes 64 s of CPU
+  with source stepping and gives the same differential as a full operating point (404.331 mV).
+- **Direct Newton fails on the operating point.** From zero, Newton's method meets a singular matrix
+  at the internal gate node of a PSP device, even with 1,000 iterations. Fix: source stepping alone
+  (103 iterations, 16 s of a read at tt). Gmin stepping took 267 iterations. ngspice's transient op
+  was faster on the read path alone (6 s), but it stops at its first step on the whole macro and
+  ends in NaN on the read path at tt, sample 2, so no bench uses it.
 - **Fifty points a nanosecond everywhere.** ngspice capped the time step at the 20 ps print step.
-  Fix: a 100 ps ceiling in every deck; the differential moved by 1.2% for a third of the points.
+  Fix: a ceiling of its own in every deck. 100 ps moved the differential by 1.2% for a third of the
+  points. With KLU, 1 ns gives the pattern's figures at tt within 0.4% of 100 ps, with 3,961 points
+  in place of 5,746 and 604 s of CPU in place of 831 s, and the read path's differential within
+  0.03 mV.
 - **Wire loads counted twice.** ISO and WLEN carried a wire estimate both in pw_decoder and at the
   top level. Fix: the top level keeps only its own stretch of each net.
-- **Pattern runs that stop at the sense event (open).** Some pattern runs at sf and fs stop with
-  "timestep too small" at node vdd_macro about 2.3 ns after a read edge, as the sense amplifiers
-  fire and the word lines fall, or stall there until their time limit. Which runs fail moves with the
-  solver's settings: with the default absolute tolerances four of the ten mismatch runs failed; with
-  0.1 nA and 10 uV, ss sample 1 and sf sample 2 pass, while sf without mismatch, tt sample 2 and ff
-  sample 2 stall instead (CI's run). Not
-  mended: a 1.9 pF MIM decoupling capacitor on VDD and trapezoidal integration each failed in the
-  same way on sf sample 2. The cause is not found; the next step is to save every node near the
-  failing time and look for a node with no capacitance or a device driven outside its model's range.
+- **Pattern runs that stall or stop at the sense event.** Some mismatch runs of the pattern ran
+  three to four times slower than the others and reached their time limit, and which runs did so
+  moved with every change of the solver's settings. The cause was ngspice's default sparse solver,
+  which picks its pivot order from the matrix values at the first factorization and keeps it. For
+  the same circuit (tt, sample 2) the factors held 9,600 to 200,851 fill-in entries, and with the
+  worst order each factorization took 18 times as long (246 s against 14 s for the first 40 ns).
+  The .ic lines on the output latches set that order, and `rshunt=1e12` (52,642 entries) or
+  `cshunt=1e-17` (9,600 entries) only moved it, so neither option mended a node. No node of the
+  netlist lacks capacitance or a DC path. Fix: KLU, which orders the matrix by its structure alone
+  (12,163 entries in each pattern run measured), for every simulation, and the reset start above.
+  The runs that stopped with "timestep too small" at node vdd_macro used the old solver. With KLU,
+  the trapezoidal rule with a 1 ns step ceiling still stops that way at a read's sense event (tt,
+  287 ns), so the benches keep Gear integration.
+- **Absolute tolerances loosened to get past the stalls.** The decks ran with 0.1 nA and 10 uV. With
+  KLU, ngspice's defaults (1 pA, 1 uV) give the pattern's figures at tt within 0.1% for the same cost
+  (831 s against 820 s), so the decks use the defaults again.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
