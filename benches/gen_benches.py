@@ -86,15 +86,12 @@ BENCHES = {
 }
 
 # ngspice caps the time step at the print step unless told. A 1 ns ceiling leaves the edges to the
-# truncation error: the pattern at tt gave the same figures within 0.4% as 100 ps, with 3,961
-# points in place of 5,746 and 604 s in place of 831 s.
+# truncation error; the pattern's figures at tt stay within 0.4% of a 100 ps ceiling.
 STEP = "* step ceiling 1 ns: the edges set finer steps where they need them"
 TRAN = ".tran 20p {tstop} 0 1n"
 
-# Direct Newton from zero fails (a singular matrix at a device's internal gate node), and ngspice's
-# transient op ends in NaN on some mismatch samples, so the operating point comes from source
-# stepping alone. Every latch of the periphery is held by the circuit's own reset, and only the
-# cells' storage takes .ic, so there is one answer.
+# Direct Newton from zero meets a singular matrix, and ngspice's transient op ends in NaN on some
+# mismatch samples, so source stepping alone finds the operating point.
 OPTIONS = "* operating point by source stepping alone; ngspice's default tolerances"
 OPTION_LINE = ".option gminsteps=0 noopiter"
 
