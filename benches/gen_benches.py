@@ -90,10 +90,11 @@ BENCHES = {
 STEP = "* step ceiling 1 ns: the edges set finer steps where they need them"
 TRAN = ".tran 20p {tstop} 0 1n"
 
-# Direct Newton from zero meets a singular matrix, and ngspice's transient op ends in NaN on some
-# mismatch samples, so source stepping alone finds the operating point.
-OPTIONS = "* operating point by source stepping alone; ngspice's default tolerances"
-OPTION_LINE = ".option gminsteps=0 noopiter"
+# Direct Newton from zero meets a singular matrix, and at -40 C so does source stepping, where the
+# nodes held only by devices that are off carry too little current to pivot on. Gmin stepping comes
+# first, with source stepping behind it.
+OPTIONS = "* operating point by gmin stepping; ngspice's default tolerances"
+OPTION_LINE = ".option noopiter"
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
