@@ -96,6 +96,11 @@ TRAN = ".tran 20p {tstop} 0 1n"
 OPTIONS = "* operating point by gmin stepping; ngspice's default tolerances"
 OPTION_LINE = ".option noopiter"
 
+# The read path alone has no sequencer, and source stepping alone finds its operating point at
+# ff, sf and fs in about 20 s, where gmin stepping made a run at fs take from 50 s to 7 minutes.
+SENSE_OPTIONS = "* operating point by source stepping alone; ngspice's default tolerances"
+SENSE_OPTION_LINE = ".option gminsteps=0 noopiter"
+
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
 * long sleep, and is off for the rest of the run
@@ -147,8 +152,8 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=OPTIONS,
-                        option_line=OPTION_LINE)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=SENSE_OPTIONS,
+                        option_line=SENSE_OPTION_LINE)
 
 
 SENSE = """* Pinwake sense bench

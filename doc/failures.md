@@ -73,7 +73,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **Sense run at fs stuck in its operating point.** With .ic on every pw_dout latch and ISO low, the
   sense run at fs, mismatch sample 2, spent more than 17 minutes in gmin stepping (stopped by hand),
   while sample 1 took 2.5 minutes. Fix: the reset start above. The same run then takes 64 s of CPU
-  with source stepping and gives the same differential as a full operating point (404.331 mV).
+  with source stepping and gives the same differential (404.331 mV) as an operating point found
+  by gmin stepping.
 - **Direct Newton fails on the operating point.** From zero, Newton's method meets a singular matrix
   at the internal gate node of a PSP device, even with 1,000 iterations. Source stepping alone took
   103 iterations (16 s of a read at tt), but at -40 C it failed on three of the four pattern runs at
@@ -81,8 +82,10 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   is singular at them (in pw_seq and at the devices' internal noise nodes). ngspice's transient op
   was faster on the read path alone (6 s), but it stops at its first step on the whole macro and
   ends in NaN on the read path at tt, sample 2. Fix: gmin stepping first, with source stepping
-  behind it (`.option noopiter`); it finds every operating point, with about 600 iterations at
-  -40 C (82 s of the pattern at ff, sample 2).
+  behind it (`.option noopiter`) on the whole macro, which finds every operating point there, with
+  about 600 iterations at -40 C (82 s of the pattern at ff, sample 2). The read path alone keeps
+  source stepping alone: it has no sequencer, it converged at ff, sf and fs (two samples each,
+  about 20 s), and gmin stepping there made the eight runs at fs take from 50 s to 7 minutes.
 - **Fifty points a nanosecond everywhere.** ngspice capped the time step at the 20 ps print step.
   Fix: a ceiling of its own in every deck. 100 ps moved the differential by 1.2% for a third of the
   points. With KLU, 1 ns gives the pattern's figures at tt within 0.4% of 100 ps, with 3,961 points
