@@ -65,11 +65,11 @@ samples.
 | dout_cleared (the project's own) | 32 bits | 32 | 32 at every corner | met |
 
 In that run, four of the ten mismatch runs of the pattern (ss sample 1, sf samples 1 and 2, fs sample
-2) stopped with "timestep too small" or ran past their limit, each about 2.3 ns after a read's edge, as
-the sense amplifiers fired. Looser absolute tolerances (0.1 nA, 10 uV) took the sf sample 2 deck
-past its failing point with every read correct, and the decks now use them. Every figure is from the
-schematic with estimated wire loads; the rows that the specification asks of the extracted core are
-held to the schematic until the core is drawn.
+2) stopped with "timestep too small" or ran past their limit, each about 2.3 ns after a read's edge,
+as the sense amplifiers fired. The cause was the solver's pivot order, and every simulation now uses
+KLU (see the design failures). Every figure is from the schematic with estimated wire loads; the
+rows that the specification asks of the extracted core are held to the schematic until the core is
+drawn.
 
 ## Commands
 

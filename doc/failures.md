@@ -103,9 +103,17 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   `cshunt=1e-17` (9,600 entries) only moved it, so neither option mended a node. No node of the
   netlist lacks capacitance or a DC path. Fix: KLU, which orders the matrix by its structure alone
   (12,163 entries in each pattern run measured), for every simulation, and the reset start above.
-  The runs that stopped with "timestep too small" at node vdd_macro used the old solver. With KLU,
-  the trapezoidal rule with a 1 ns step ceiling still stops that way at a read's sense event (tt,
-  287 ns), so the benches keep Gear integration.
+  The stops with "timestep too small" at node vdd_macro are a separate fault (below). With KLU,
+  the trapezoidal rule with a 1 ns step ceiling stops that way at a read's sense event even at tt
+  (287 ns), so the benches keep Gear integration.
+- **Pattern run at sf, sample 1, stops at a read's sense event (open).** With KLU, Gear and the
+  1 ns ceiling, the run stops with "timestep too small" at node vdd_macro at 247.3 ns, 2.3 ns after
+  the edge of the read of word 9, as SAE rises; the step falls to 1e-21 s without Newton's method
+  converging, which points at an unknown with neither capacitance nor conductance rather than at
+  the circuit. The other ten pattern runs finish. `rshunt=1e12` moves the stop to 197.3 ns (the
+  read of word 14); `cshunt=1e-17` carried the run past 250 ns, but it adds capacitance to every
+  node and is not used. The singular-matrix warnings of the operating point name the PSP devices'
+  internal noise nodes, which the next step is to check in a small deck at sf, -40 C.
 - **Absolute tolerances loosened to get past the stalls.** The decks ran with 0.1 nA and 10 uV. With
   KLU, ngspice's defaults (1 pA, 1 uV) give the pattern's figures at tt within 0.1% for the same cost
   (831 s against 820 s), so the decks use the defaults again.
