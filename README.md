@@ -89,19 +89,40 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/
 
 ## Simulation time
 
-Each bench's wall time for one run at tt in the sign-off run above, on one thread with eight runs
-sharing the machine's eight cores (a run alone is about a third faster):
+Every simulation runs on one thread with KLU and Gear integration, from the periphery's own reset,
+with ngspice's default tolerances and a 1 ns step ceiling. The table gives the time of one run at tt
+with the decks as they stand, while other simulations shared the machine's eight cores. A run
+takes one core, so its wall time equals its CPU time.
 
 | bench | what it runs | time of one run at tt |
 |---|---|---|
-| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 1,311 s |
-| read | a read and its complement, 35 ns | 112 s |
-| sense | the read path alone, two reads, 19 ns | 67 s |
-| wake | two sleeps and wakes with a read after each, 85 ns | 168 s |
-| leak | asleep with the clock running, 205 ns (at ff, 1.32 V, 105 C) | 252 s |
-| energy | eight reads, 95 ns | 280 s |
+| pattern | 16 writes and 17 reads of the whole macro, 345 ns (3,961 points, 24,589 iterations) | 720 s |
+| read | a read and its complement, 35 ns | 91 s |
+| sense | the read path alone, two reads, 19 ns (about 220 points) | 43 s (sample 1) |
+| wake | two sleeps and wakes with a read after each, 85 ns | 239 s |
+| leak | asleep with the clock running, 205 ns (at ff, 1.32 V, 105 C) | 154 s |
+| energy | eight reads, 95 ns | 381 s |
 
-CI's time: 58 minutes for `bash .ci/run` on a clean clone (365 CPU minutes), ending SIGNOFF OPEN. Most of it is the eleven pattern runs, four of which stall until their 40-minute limit; this is over the 45-minute aim.
+The pattern's mismatch runs took from 620 s (ss) to 758 s (ff, sample 2), 6,700 s in all for the
+ten that finish and the run at tt. The run at sf, sample 1, stops at 247 ns (see the design
+failures). The read path alone took from 34 s to 43 s at ff and sf, and 62 s at fs (samples 1 and
+2). Each whole-macro run spends about 40 s (tt) to 90 s (-40 C) in its operating point.
+
+CI's time has not been measured on this tree. From the runs above, CI's runs (11 pattern, 40 sense,
+5 read and 5 more for the replica fault, 5 wake, one leak, one energy) add up to about 200 CPU
+minutes, and the slowest run is 13 minutes.
+
+A whole-macro bench simulates 3,567 devices, and every one costs about the same at each Newton
+iteration (about 7 us), so a block's share of a run follows its device count.
+
+| block | devices | share of a pattern run at tt |
+|---|---|---|
+| pw_array, 256 cells and 16 replica cells | 1,632 | 46% |
+| pw_seq, the sequencer in kit cells | 924 | 26%, about 190 s |
+| 16 pw_colio (precharge, write driver, sense amplifier, output latch) | 624 | 17% |
+| pw_decoder | 200 | 6% |
+| bench pin buffers and output loads | 134 | 4% |
+| pw_rtim, replica column periphery and header | 53 | 1% |
 
 ## Layout
 
