@@ -128,7 +128,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **Sense run at fs stuck in its operating point.** With .ic on every pw_dout latch and ISO low, the
   sense run at fs, mismatch sample 2, spent more than 17 minutes in gmin stepping (stopped by hand),
   while sample 1 took 2.5 minutes. Fix: the reset start above. The same run then takes 64 s of CPU
-  with source stepping and gives the same differential as a full operating point (404.331 mV).
+  with source stepping and gives the same differential (404.331 mV) as an operating point found
+  by gmin stepping.
 - **Direct Newton fails on the operating point.** From zero, Newton's method meets a singular matrix
   at the internal gate node of a PSP device, even with 1,000 iterations. Source stepping alone took
   103 iterations (16 s of a read at tt), but at -40 C it failed on three of the four pattern runs at
@@ -136,8 +137,10 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   is singular at them (in pw_seq and at the devices' internal noise nodes). ngspice's transient op
   was faster on the read path alone (6 s), but it stops at its first step on the whole macro and
   ends in NaN on the read path at tt, sample 2. Fix: gmin stepping first, with source stepping
-  behind it (`.option noopiter`); it finds every operating point, with about 600 iterations at
-  -40 C (82 s of the pattern at ff, sample 2).
+  behind it (`.option noopiter`) on the whole macro, which finds every operating point there, with
+  about 600 iterations at -40 C (82 s of the pattern at ff, sample 2). The read path alone keeps
+  source stepping alone: it has no sequencer, it converged at ff, sf and fs (two samples each,
+  about 20 s), and gmin stepping there made the eight runs at fs take from 50 s to 7 minutes.
 - **Fifty points a nanosecond everywhere.** ngspice capped the time step at the 20 ps print step.
   Fix: a ceiling of its own in every deck. 100 ps moved the differential by 1.2% for a third of the
   points. With KLU, 1 ns gives the pattern's figures at tt within 0.4% of 100 ps, with 3,961 points
@@ -155,9 +158,17 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   `cshunt=1e-17` (9,600 entries) only moved it, so neither option mended a node. No node of the
   netlist lacks capacitance or a DC path. Fix: KLU, which orders the matrix by its structure alone
   (12,163 entries in each pattern run measured), for every simulation, and the reset start above.
-  The runs that stopped with "timestep too small" at node vdd_macro used the old solver. With KLU,
-  the trapezoidal rule with a 1 ns step ceiling still stops that way at a read's sense event (tt,
-  287 ns), so the benches keep Gear integration.
+  The stops with "timestep too small" at node vdd_macro are a separate fault (below). With KLU,
+  the trapezoidal rule with a 1 ns step ceiling stops that way at a read's sense event even at tt
+  (287 ns), so the benches keep Gear integration.
+- **Pattern run at sf, sample 1, stops at a read's sense event (open).** With KLU, Gear and the
+  1 ns ceiling, the run stops with "timestep too small" at node vdd_macro at 247.3 ns, 2.3 ns after
+  the edge of the read of word 9, as SAE rises; the step falls to 1e-21 s without Newton's method
+  converging, which points at an unknown with neither capacitance nor conductance rather than at
+  the circuit. The other ten pattern runs finish. `rshunt=1e12` moves the stop to 197.3 ns (the
+  read of word 14); `cshunt=1e-17` carried the run past 250 ns, but it adds capacitance to every
+  node and is not used. The singular-matrix warnings of the operating point name the PSP devices'
+  internal noise nodes, which the next step is to check in a small deck at sf, -40 C.
 - **Absolute tolerances loosened to get past the stalls.** The decks ran with 0.1 nA and 10 uV. With
   KLU, ngspice's defaults (1 pA, 1 uV) give the pattern's figures at tt within 0.1% for the same cost
   (831 s against 820 s), so the decks use the defaults again.
