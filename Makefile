@@ -9,9 +9,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SYMBOLS := $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists symbols stim generated run test signoff clean layout layout-picture
+.PHONY: all netlists symbols stim generated run test signoff clean layout array layout-picture
 
-all: netlists seq stim layout
+all: netlists seq stim layout array
 
 # Bench stimulus and expected values, and the files that short scripts type out
 stim: build/stim/stamp
@@ -82,6 +82,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 REPLICA_ON_RWL := $(shell sed -n 's/^REPLICA_ON_RWL = \([0-9]*\).*/\1/p' macro/gen_array.py)
 
 layout: build/layout/pw_array.gds
+
+# The core's schematic with its two leaf cells in one file, for the macro's configuration,
+# which lists the drawn core but not its cells
+array: build/array/pw_array.spice
+
+build/array/pw_array.spice: macro/pw_array.spice build/xschem/pw_bitcell.spice build/xschem/pw_rcell.spice
+	@mkdir -p build/array
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/pw_bitcell.spice build/xschem/pw_rcell.spice > $@
+	cat macro/pw_array.spice >> $@
 
 # Magic exits 0 after a script error, so the script's last line is the sign of success.
 build/layout/pw_array.gds: layout/pw_array.tcl macro/gen_array.py

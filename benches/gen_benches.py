@@ -19,12 +19,15 @@ LEVELS = ["../macro/pw_array.spice", "../macro/pw_colio.spice", "../macro/pw_dec
 
 def fixture():
     lines = [
-        "* Pinwake bench fixture: supply, pin drivers, the macro and its output loads",
+        "* Pinwake bench fixture: supplies, pin drivers, the macro and its output loads",
         GENERATED,
         "",
-        "* the macro's supply has 1 ohm in series; the bench's own cells run from vbench",
+        "* the macro's VDD through 1 ohm, fed apart at the header's source so that the periphery's",
+        "* share (VDDP) can be told from the array's and the sequencer's; the bench's cells run from vbench",
         "vsup vsup 0 {vdd}",
         "rsup vsup vdd_macro 1",
+        "vsuph vsuph 0 {vdd}",
+        "rsuph vsuph vdd_header 1",
         "vbench vbench 0 {vdd}",
         "",
         "* drive every pin through a kit buffer, the clock through a stronger one",
@@ -32,11 +35,14 @@ def fixture():
     ]
     pins = ["rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in BITS]
     lines += [f"xb{pin} {pin} {pin}_src vbench 0 sg13g2_buf_1" for pin in pins]
+    core = " ".join([f"wl{r}" for r in ROWS] + [f"bl{i} blb{i}" for i in BITS] + ["rwl rbl rblb"])
     lines += [
         "",
-        "* the macro, with its gated supply brought out as vddp",
+        "* the macro as pinwake places it: periphery, header and core, with VDDP brought out",
         "xmacro clk " + " ".join(pins) + " " + " ".join(f"dout{i}" for i in BITS)
-        + " ready vdd_macro vddp 0 pinwake_core",
+        + f" ready {core} hdr_n vdd_macro vddp 0 pinwake_periphery",
+        "xhdr vdd_header vddp hdr_n pw_hdr",
+        f"xarray {core} vdd_macro 0 pw_array",
         "",
         "* load each output with a kit inverter's input and 10 fF",
     ]
@@ -47,9 +53,9 @@ def fixture():
 
 
 DOUT = [f"v(dout{i})" for i in BITS]
-BITLINES = [f"v(xmacro.{name}{i})" for i in BITS for name in ("bl", "blb")]
-WORDLINES = [f"v(xmacro.wl{r})" for r in ROWS]
-COMMON = ["v(vsup)", "i(vsup)", "v(clk)"]
+BITLINES = [f"v({name}{i})" for i in BITS for name in ("bl", "blb")]
+WORDLINES = [f"v(wl{r})" for r in ROWS]
+COMMON = ["v(vsup)", "i(vsup)", "i(vsuph)", "v(clk)"]
 STROBES = (["v(xmacro.wlgo)", "v(xmacro.pre_n)", "v(xmacro.we_p)"]
            + [f"v(xmacro.xdec.p{bank}{i})" for bank in "ab" for i in range(4)]
            + [f"v(xmacro.d_q{i})" for i in BITS])
@@ -65,7 +71,7 @@ BENCHES = {
         title="Pinwake read bench",
         about=["read a word and then its complement from the preloaded array, so every output toggles"],
         vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES
-        + ["v(xmacro.rbl)", "v(xmacro.rwl)", "v(xmacro.wlen)", "v(xmacro.wl9)", "v(xmacro.wl6)"]),
+        + ["v(rbl)", "v(rwl)", "v(xmacro.wlen)", "v(wl9)", "v(wl6)"]),
     "energy": dict(
         title="Pinwake read energy bench",
         about=["eight reads of varied words at 100 MHz; the supply's charge over them"],
@@ -81,7 +87,7 @@ BENCHES = {
         title="Pinwake sleep leakage bench",
         about=["asleep from reset with the clock running at 100 MHz; VDDP pulled to 0 V once and then",
                "left to the circuit, so the header's share is taken at its largest; current over the last tenth"],
-        vectors=["v(vsup)", "i(vsup)", "v(vddp)"],
+        vectors=["v(vsup)", "i(vsup)", "i(vsuph)", "v(vddp)"],
         discharge=True),
 }
 
@@ -96,10 +102,6 @@ TRAN = ".tran 20p {tstop} 0 1n"
 OPTIONS = "* operating point by gmin stepping; ngspice's default tolerances"
 OPTION_LINE = ".option noopiter"
 
-# The read path alone has no sequencer, and source stepping alone finds its operating point at
-# ff, sf and fs in about 20 s, where gmin stepping made a run at fs take from 50 s to 7 minutes.
-SENSE_OPTIONS = "* operating point by source stepping alone; ngspice's default tolerances"
-SENSE_OPTION_LINE = ".option gminsteps=0 noopiter"
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
@@ -113,7 +115,7 @@ def finals():
     lines = ["let last = length(time) - 1"]
     for row in ROWS:
         for col in BITS:
-            cell = f"xmacro.xarray.xr{row}c{col}"
+            cell = f"xarray.xr{row}c{col}"
             lines += [f"let cell = v({cell}.q) - v({cell}.qb)", "let end = cell[last]",
                       f'echo "final {row} {col} $&end"']
     return lines
@@ -132,7 +134,7 @@ def deck(name, spec):
     vectors = spec["vectors"]
     saved = list(vectors)
     if spec.get("finals"):
-        saved += [f"v(xmacro.xarray.xr{r}c{c}.{n})" for r in ROWS for c in BITS for n in ("q", "qb")]
+        saved += [f"v(xarray.xr{r}c{c}.{n})" for r in ROWS for c in BITS for n in ("q", "qb")]
     for start in range(0, len(saved), 8):
         lines.append("save " + " ".join(saved[start:start + 8]))
     lines.append("run")
@@ -152,8 +154,8 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=SENSE_OPTIONS,
-                        option_line=SENSE_OPTION_LINE)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=OPTIONS,
+                        option_line=OPTION_LINE)
 
 
 SENSE = """* Pinwake sense bench

@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 420 -30 2 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l12 lab=VSS}
 T {the 18 access gates a word line has beyond the 14 of the k = 7 replica cells} 470 -20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 0 0 0 {name=CRWL m=1 value=1.3f}
+C {devices/capa.sym} 700 0 0 0 {name=CRWL m=1 value=11.8f}
 C {devices/lab_pin.sym} 700 -30 2 0 {name=l13 lab=RWL}
 C {devices/lab_pin.sym} 700 30 2 0 {name=l14 lab=VSS}
-T {word-line wire beyond the array's 8.7 fF on RWL} 730 -20 0 0 0.15 0.15 {}
+T {wire a data word line has beyond RWL: 25.1 fF against 13.3 fF, extracted core (k = 7)} 730 -20 0 0 0.15 0.15 {}
 T {Detector: a static inverter on RBL} -80 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MDP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l15 lab=RBL}

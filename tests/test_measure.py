@@ -171,11 +171,11 @@ def test_replica_bitline_lowest_level(deeper_first):
     rbl = np.full_like(time, VDD)
     for edge, depth in zip((5.0, 15.0), depths):
         rbl -= ramp(time, edge + 1.0, edge + 1.5, 0, VDD - depth) - ramp(time, edge + 5.5, edge + 6.0, 0, VDD - depth)
-    waves = {"time": time, "v(xmacro.rbl)": rbl}
+    waves = {"time": time, "v(rbl)": rbl}
     cycles = [{"edge_ns": 5.0}, {"edge_ns": 15.0}]
-    assert measure.lowest_during(waves, cycles, 10.0, "v(xmacro.rbl)") == pytest.approx(-0.15, abs=1e-3)
+    assert measure.lowest_during(waves, cycles, 10.0, "v(rbl)") == pytest.approx(-0.15, abs=1e-3)
     assert measure.lowest_during(waves, cycles[1:] if deeper_first else cycles[:1], 10.0,
-                                 "v(xmacro.rbl)") == pytest.approx(0.2, abs=1e-3)
+                                 "v(rbl)") == pytest.approx(0.2, abs=1e-3)
 
 
 def test_read_figures_include_the_replica_bitline(tmp_path):
@@ -187,10 +187,10 @@ def test_read_figures_include_the_replica_bitline(tmp_path):
     for edge, depth in ((15.0, 0.3), (25.0, -0.05)):
         vectors["v(xmacro.sae)"] += ramp(time, edge + 1.2, edge + 1.3, 0, VDD) - ramp(time, edge + 5.2, edge + 5.3, 0, VDD)
         rbl -= ramp(time, edge + 1.0, edge + 1.2, 0, VDD - depth) - ramp(time, edge + 5.5, edge + 6.0, 0, VDD - depth)
-    vectors["v(xmacro.rbl)"] = rbl
+    vectors["v(rbl)"] = rbl
     for index in range(16):
-        vectors[f"v(xmacro.bl{index})"] = np.full_like(time, VDD)
-        vectors[f"v(xmacro.blb{index})"] = np.full_like(time, VDD)
+        vectors[f"v(bl{index})"] = np.full_like(time, VDD)
+        vectors[f"v(blb{index})"] = np.full_like(time, VDD)
     write_wrdata(tmp_path / "read.dat", vectors)
     write_stim(tmp_path, "read", [
         {"edge_ns": 5.0, "op": "idle", "role": None},
@@ -199,7 +199,7 @@ def test_read_figures_include_the_replica_bitline(tmp_path):
     values = measure.figures("read", tmp_path, tmp_path)
     assert values["rbl_min_v"] == pytest.approx(-0.05, abs=1e-3)
     assert values["t_access_ns"] == pytest.approx(1.5, abs=0.02)
-    del vectors["v(xmacro.rbl)"]
+    del vectors["v(rbl)"]
     write_wrdata(tmp_path / "read.dat", vectors)
     with pytest.raises(measure.MeasureError):
         measure.figures("read", tmp_path, tmp_path)
@@ -207,13 +207,13 @@ def test_read_figures_include_the_replica_bitline(tmp_path):
 
 def test_replica_bitline_missing_or_outside_fails():
     time = np.arange(0, 25 * NS, STEP)
-    waves = {"time": time, "v(xmacro.rbl)": np.full_like(time, VDD)}
+    waves = {"time": time, "v(rbl)": np.full_like(time, VDD)}
     with pytest.raises(measure.MeasureError):
-        measure.lowest_during({"time": time}, [{"edge_ns": 5.0}], 10.0, "v(xmacro.rbl)")
+        measure.lowest_during({"time": time}, [{"edge_ns": 5.0}], 10.0, "v(rbl)")
     with pytest.raises(measure.MeasureError):
-        measure.lowest_during(waves, [{"edge_ns": 40.0}], 10.0, "v(xmacro.rbl)")
+        measure.lowest_during(waves, [{"edge_ns": 40.0}], 10.0, "v(rbl)")
     with pytest.raises(measure.MeasureError):
-        measure.lowest_during(waves, [], 10.0, "v(xmacro.rbl)")
+        measure.lowest_during(waves, [], 10.0, "v(rbl)")
 
 
 # Pattern, wake, leakage and energy
@@ -228,9 +228,9 @@ def test_unselected_word_line(tmp_path):
     time = np.arange(0, 20 * NS, STEP)
     vectors = {"time": time}
     for row in range(16):
-        vectors[f"v(xmacro.wl{row})"] = np.zeros_like(time)
-    vectors["v(xmacro.wl3)"] = ramp(time, 6, 7, 0, VDD)
-    vectors["v(xmacro.wl7)"] = ramp(time, 6, 7, 0, 0.25)
+        vectors[f"v(wl{row})"] = np.zeros_like(time)
+    vectors["v(wl3)"] = ramp(time, 6, 7, 0, VDD)
+    vectors["v(wl7)"] = ramp(time, 6, 7, 0, 0.25)
     cycles = [{"edge_ns": 5.0, "op": "read", "addr": 3}]
     assert measure.highest_unselected(vectors, cycles, 10.0) == pytest.approx(0.25, abs=1e-3)
     cycles = [{"edge_ns": 5.0, "op": "read", "addr": 7}]
@@ -259,9 +259,12 @@ def test_final_cells_and_retention(tmp_path):
 
 def test_leakage_is_the_mean_over_the_last_tenth(tmp_path):
     time = np.arange(0, 200 * NS, 0.1 * NS)
-    current = np.where(time > 150 * NS, 2.56e-6, 50e-6)
+    # 2.0 uA from VDD and 0.56 uA at the header's source in the last tenth: 10 nA a bit
+    current = np.where(time > 150 * NS, 2.0e-6, 50e-6)
+    header = np.where(time > 150 * NS, 0.56e-6, 5e-6)
     write_wrdata(tmp_path / "leak.dat", {"time": time, "v(vsup)": np.full_like(time, VDD),
-                                         "i(vsup)": -current, "v(vddp)": np.full_like(time, 0.2)})
+                                         "i(vsup)": -current, "i(vsuph)": -header,
+                                         "v(vddp)": np.full_like(time, 0.2)})
     write_stim(tmp_path, "leak", [{"edge_ns": 5.0, "op": "idle"}])
     (tmp_path / "leak.json").write_text(json.dumps({
         **json.loads((tmp_path / "leak.json").read_text()), "released_ns": 17.0}))
@@ -273,7 +276,8 @@ def test_leakage_is_the_mean_over_the_last_tenth(tmp_path):
 def test_leakage_without_release_time_fails(tmp_path):
     time = np.arange(0, 200 * NS, 0.1 * NS)
     write_wrdata(tmp_path / "leak.dat", {"time": time, "v(vsup)": np.full_like(time, VDD),
-                                         "i(vsup)": np.full_like(time, -1e-6), "v(vddp)": np.zeros_like(time)})
+                                         "i(vsup)": np.full_like(time, -1e-6), "i(vsuph)": np.zeros_like(time),
+                                         "v(vddp)": np.zeros_like(time)})
     write_stim(tmp_path, "leak", [{"edge_ns": 5.0, "op": "idle"}])
     with pytest.raises(measure.MeasureError):
         measure.figures("leak", tmp_path, tmp_path)
@@ -296,7 +300,7 @@ def test_energy_per_read(tmp_path):
     words = [0x0F0F, 0xF0F0] * 4
     edges = [15.0 + 10 * k for k in range(8)]
     vectors = {"time": time, "v(vsup)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -1e-3),
-               "v(clk)": clock(time, edges)}
+               "i(vsuph)": np.full_like(time, -0.25e-3), "v(clk)": clock(time, edges)}
     for index in range(16):
         level = np.zeros_like(time)
         for edge, word in zip(edges, words):
@@ -308,8 +312,10 @@ def test_energy_per_read(tmp_path):
         {"edge_ns": edge, "op": "read", "data": word, "role": "energy"} for edge, word in zip(edges, words)]
     write_stim(tmp_path, "energy", cycles)
     values = measure.figures("energy", tmp_path, tmp_path)
-    # 1 mA at 1.2 V over 80 ns is 96 pJ, 12 pJ a read
-    assert values["e_read_pj"] == pytest.approx(12.0, rel=0.01)
+    # 1 mA from VDD at 1.2 V over 80 ns is 96 pJ, 12 pJ a read; 0.25 mA at the header is 3 pJ a read
+    assert values["e_read_vdd_pj"] == pytest.approx(12.0, rel=0.01)
+    assert values["e_read_vddp_pj"] == pytest.approx(3.0, rel=0.01)
+    assert values["e_read_pj"] == pytest.approx(15.0, rel=0.01)
     assert values["energy_reads_bits_ok"] == 128
     vectors["v(dout0)"] = np.zeros_like(time)
     write_wrdata(tmp_path / "energy.dat", vectors)

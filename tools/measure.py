@@ -22,7 +22,8 @@ import numpy as np
 BITS = 16
 WORDS = 16
 FAIL_NS = 1000.0  # sentinel for a time that never came
-INNER = "xmacro."  # the macro's instance in the benches that simulate it whole
+INNER = "xmacro."  # the periphery's instance in the benches that simulate the whole macro
+SUPPLIES = ("i(vsup)", "i(vsuph)")  # VDD, and VDD at the header's source (the periphery's VDDP)
 
 
 def integrate(values, time):
@@ -260,7 +261,7 @@ def highest_unselected(waves, cycles, period_ns):
         for row in range(WORDS):
             if row == selected:
                 continue
-            wave = vector(waves, f"v({INNER}wl{row})")
+            wave = vector(waves, f"v(wl{row})")
             if np.any(inside):
                 highest = max(highest, float(np.max(wave[inside])))
     return highest
@@ -357,8 +358,8 @@ def retained(cells, words, vdd):
 # Benches
 
 def inner_names():
-    """SAE, BL and BLB inside the macro, as the whole-macro benches save them."""
-    return f"v({INNER}sae)", f"v({INNER}bl{{}})", f"v({INNER}blb{{}})"
+    """SAE inside the periphery, and BL and BLB of the core, as the whole-macro benches save them."""
+    return f"v({INNER}sae)", "v(bl{})", "v(blb{})"
 
 
 def pattern(waves, description, run):
@@ -394,7 +395,7 @@ def read(waves, description, run):
         "t_access_ns": max(times),
         "bl_swing_frac": max(swings(waves, checks, vdd, description["period_ns"], *inner_names()[1:])),
         "bl_diff_min_mv": min(differentials(waves, checks, vdd, *inner_names())),
-        "rbl_min_v": lowest_during(waves, checks, description["period_ns"], f"v({INNER}rbl)"),
+        "rbl_min_v": lowest_during(waves, checks, description["period_ns"], "v(rbl)"),
     }
 
 
@@ -462,7 +463,7 @@ def wake(waves, description, run):
 
 def leak(waves, description, run):
     time = vector(waves, "time")
-    current = -vector(waves, "i(vsup)")
+    current = -sum(vector(waves, name) for name in SUPPLIES)
     tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
     if np.count_nonzero(tail) < 2:
         raise MeasureError("leak: too few points in the last tenth")
@@ -488,11 +489,15 @@ def energy(waves, description, run):
     start = reads[0]["edge_ns"] * 1e-9
     stop = (reads[-1]["edge_ns"] + period) * 1e-9
     inside = (time >= start) & (time <= stop)
-    power = -vector(waves, "i(vsup)") * vector(waves, "v(vsup)")
-    joules = integrate(power[inside], time[inside])
-    per_read = joules / len(reads) * 1e12
+    per_supply = []
+    for name in SUPPLIES:
+        power = -vector(waves, name) * vector(waves, "v(vsup)")
+        per_supply.append(integrate(power[inside], time[inside]) / len(reads) * 1e12)
+    valid = correct == len(reads) * BITS
     return {
-        "e_read_pj": per_read if correct == len(reads) * BITS else FAIL_NS,
+        "e_read_pj": sum(per_supply) if valid else FAIL_NS,
+        "e_read_vdd_pj": per_supply[0],
+        "e_read_vddp_pj": per_supply[1],
         "energy_reads_bits_ok": correct,
     }
 

@@ -192,20 +192,25 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   tie row; the tie is 0.72 um long for the implant's minimum area (pSD.k).
 - **A failed layout script left the old GDS in place.** Magic exits with 0 after an error in its
   script. Fix: make deletes the GDS first and checks the script's last line.
-- **Word lines and bitlines heavier than estimated (open).** Magic's extraction of the core
+- **Word lines and bitlines heavier than estimated.** Magic's extraction of the core
   (capacitance only, `signoff extract signoff/pw_array.toml pw_array`) gives 25 fF of wiring on
   each word line against the 10 fF estimate, 11 fF of it to VSS from the access gate's poly band
   and pad (0.64 um wide, crossed twice a cell), and 12.2 to 12.9 fF on each bitline and RBL against
-  9.2 fF. RWL carries 15 fF. The word-line driver, the replica timing and the swing must be
-  checked on the extracted core once the macro's benches use it.
-- **The macro benches' storage .ic lines miss the extracted core (open).** The extracted core is
-  flat, so cell r0c0's Q becomes the net xr0c0_q. signoff renames xarray.xr0c0.q where the core is
-  placed in the deck itself (sense bench) but not xmacro.xarray.xr0c0.q inside the macro (read,
-  pattern, wake, leak and energy benches), where ngspice stops with ".ic syntax error". Tried with
-  pw_array given its layout in a scratch copy of the macro's configuration: the sense bench at tt
-  gave 353 mV at SAE; the read bench's deck, with the names changed to xr0c0_q by hand, gave
-  2.05 ns access, 0.478 VDD swing and 358 mV (tt, extracted core, schematic periphery). The fix is
-  to write the _q names into the .ic lines once the core is drawn, or to have signoff rename them.
+  9.2 fF. RWL carries 13.3 fF with k = 7. Fix: pw_rtim's wire load on RWL is 11.8 fF, the word
+  line's 25.1 fF less RWL's own, so the replica word line still rises like a data word line; every
+  macro bench now simulates the extracted core.
+- **The macro benches' storage .ic lines missed the extracted core.** The extracted core is flat,
+  so cell r0c0's Q becomes the net xr0c0_q. signoff renames xarray.xr0c0.q where the core is placed
+  in the deck itself (sense bench) but not xmacro.xarray.xr0c0.q inside the macro, where ngspice
+  stopped with ".ic syntax error". Fix: the macro's top level is split into pinwake_periphery, the
+  header and the core, as pinwake places them, and every bench places the three side by side, so
+  the core is xarray in the deck and its storage nets keep the schematic's names. The split also
+  feeds the header's source from a supply of its own, which gives the read energy by supply.
+- **Sense bench's operating point failed on the extracted core.** With source stepping alone, the
+  first step met a singular matrix at an internal node of a PSP device in the core and at a node of
+  pw_rtim's latch, and the run stopped. Fix: the sense bench finds its operating point as the
+  whole-macro benches do, by gmin stepping with source stepping behind it (44 s of CPU at tt,
+  extracted core).
 - **Far-cell read current close to its row at ss (open).** The core's own row asks for 10 uA; the
   far cells give 10.30 uA at ss on the extracted core, and 9.56 to 10.25 uA over 8 mismatch samples
   at ss (sigma 0.26 uA, `signoff sim signoff/pw_array.toml array_read --corner ss --samples 8`).
