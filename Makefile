@@ -115,3 +115,10 @@ pins-bench:
 
 crossings-detector: build/xschem/pw_rtim.spice
 	python3 tools/sweep_detector.py | tee build/crossings-detector.md
+
+# Each block's shortest bench once at the crossings of the ranges (slow and cold, fast and hot at
+# low supply, passives against transistors). Outside CI; doc/crossings.md records the results.
+.PHONY: crossings
+
+crossings: all crossings-detector
+	python3 tools/crossings.py --out build/crossings

@@ -3,21 +3,24 @@ Design review
 
 The plan was reviewed twice before circuits existed, by reading alone. The first round had three
 reviewers, each looking for one kind of fault; the second was one reader working cases through the
-plan and the specification. No limit was eased. The status of each fix, with its figure, is kept in
-the project's review table (docs/review.md).
+plan and the specification. A third review read the first cut's netlists, its read at tt and CI's
+log. No limit was eased. Each case below gives the test or run that shows its fix and the figure
+that run gives now. A figure names its run, and "extracted core" means the drawn pw_array with its
+extracted capacitance beside the schematic periphery.
 
 First round
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 8 24 18
+   :widths: 5 33 7 22 15 18
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Figure now
    * - DR1
      - Latches transparent while the clock is low open at the falling edge, before the write's word
        line and WE_P fall: a write of word 15 followed by a read of word 0 fires row 0 on bitlines at
@@ -25,12 +28,14 @@ First round
      - serious
      - Rising-edge flops for ADDR, CS, WE, SLEEP and DIN; word lines and WE_P fall before precharge.
      - pattern, with its highest unselected word line
+     - 256 of 256 bits; highest unselected word line 4.0 mV (pattern at tt, extracted core)
    * - DR2
      - The replica loop held no state and RBL had no precharge: a second read never fires, and
        precharging from RWL or WLEN oscillates.
      - serious
      - pw_pre on RBL; a latch in pw_rtim, set by the detector and cleared by WLGO low.
      - read (two reads back to back), pattern (16 reads in a row)
+     - both reads correct, 1.94 ns (read at tt); 16 reads correct (pattern at tt)
    * - DR3
      - The replica fired early for the far column at ss: RWL lighter than a word line, RBL without
        the column periphery, precharge released with WLGO; about 80 mV.
@@ -38,28 +43,33 @@ First round
      - RWL loaded like a word line, RBL with the same precharge, write-driver and SA loads, WLGO after
        PRE_N.
      - sense at every corner
+     - 301 mV at tt (sense, extracted core); 276 mV at ss (read, extracted core)
    * - DR4
      - DOUT not held through a write: with SAE low the isolation is open and a driven bitline pulls
        SO to about 0.5 V.
      - serious
      - SAE on reads only; pw_dout is a latch that only a resolved read sets.
      - pattern, DOUT checked through every write
+     - 256 of 256 bits held (pattern at tt, dout_hold)
    * - DR5
      - A pattern of W and ~W cannot show swapped predecode lines, a stuck address bit or a dead row.
      - serious
      - Word n = {n, ~n, n, ~n} by nibble over its preloaded complement, read in reverse order.
      - pattern; a predecode swap applied once to a copy
+     - the predecode swap reads 256 of 256 bits but lifts an unselected word line to 1.23 V, so wordline_glitch catches it (pattern at tt on a patched copy, schematic core)
    * - DR6
      - A legal ADDR or DIN change after a write's edge corrupts two rows (DR1 from the limits).
      - serious
      - As DR1.
      - As DR1.
+     - as DR1
    * - DR7
      - An access at a sleep or wake edge was not ignored: the FSM's state races the clock, and a late
        word line fires on collapsed bitlines.
      - serious
      - The access is registered from CS and READY before the edge, and not SLEEP.
      - wake (CS held across the wake edge, a write at the sleep edge)
+     - 256 of 256 bits retained, the write at the sleep edge ignored (wake at tt, extracted core)
    * - DR8
      - At sf the detector's trip moves with P/N skew, RWL leads and the row's statistic gives about
        95 mV.
@@ -67,17 +77,20 @@ First round
      - Detector threshold set by its NMOS; RWL loaded like a word line; k chosen against the row's
        statistic at sf with the swing at fs.
      - sense at every corner
+     - 301 mV at tt; least corner by mean less 3 sigma in CI (sense, 8 samples a corner)
    * - DR9
      - Reset skipped the wake sequence: a read 3 ns after the header turns on.
      - serious
      - Reset enters the wake sequence and READY rises as after a wake.
      - logic bench reset cases; wake, which starts from reset
+     - wake starts from reset and reads correctly (wake at tt); the logic bench is next work
    * - DR10
      - DOUT left sleep in a random state: pw_dout on VDDP powers up at random.
      - serious
      - Latch forced to 0 and DOUT clamped while ISO; ISO held until VDDP settles; the two wakes read
        complementary words.
      - wake
+     - 32 of 32 bits at 0 before each first read; 11.94 ns to the first read (wake at tt)
    * - DR11
      - The swing was set by logic delay: 2.5 V/ns and 0.3 ns from detector to word line off give
        0.75 VDD.
@@ -85,41 +98,47 @@ First round
      - Cell current for about 1 V/ns with long-L access devices; WLEN straight from the latch into
        the row NAND3s; differential and swing budgeted at every corner.
      - read (bl_swing), sense (bl_diff)
+     - swing 0.285 VDD, differential 326 mV at SAE (read at tt, extracted core)
    * - DR12
      - The simulation budget was 4 to 5 times low.
      - serious
      - The pattern starts awake; the differential under mismatch moved to the short sense bench; each
        bench's CPU time at tt measured.
      - the README's bench table and CI's time
+     - each bench's time at tt and CI's time are in the README
    * - DR13
      - The clock ran through sleep: about 340 nA a bit.
      - serious
      - A static gate stops the clock at the pin, its enable changing only while CLK is low; wake
        starts from SLEEP's level.
      - leak, with CLK toggling at 100 MHz
+     - 7.7 nA a bit at 1.32 V and 105 C with CLK running (leak, extracted core)
    * - DR14
      - Read energy undercounted the sequencer: about 2.0 pJ.
      - serious
      - DIN flops on a clock gated by CS and WE, ADDR on one gated by CS; every clocked cell budgeted.
      - energy
+     - 2.50 pJ a read at tt, 0.70 on VDD and 1.80 on VDDP (energy, extracted core); not met, open
    * - DR15
      - A length slip in the SAE driver could not fail a row.
      - moderate
      - The model-moving fault is a length slip in the RBL detector's input device.
      - the fault entry itself
+     - superseded by RV10: the slip goes on the detector's PMOS, planted with the model (next work)
 
 Second round
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 8 24 18
+   :widths: 5 33 7 22 15 18
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Figure now
    * - SR1
      - The sequencer holds the delay that keeps WLGO behind the decoded address, yet only its
        unrouted netlist is simulated with the array. A clock tree that makes the address clock 0.4 ns
@@ -133,6 +152,7 @@ Second round
        extracted wires replaces the Yosys netlist in every macro bench, and the delay cells are kept
        through the flow.
      - pattern (strobe_order); the routed netlist is listed as open
+     - least strobe margin 0.141 ns at tt (pattern, Yosys netlist); the routed netlist is next work
    * - SR2
      - The sense bench had no write drivers on its data bitlines, so they fell about 25% faster than
        in the macro while RBL kept its dummy write-driver load, and with one row driver both reads took
@@ -142,3 +162,104 @@ Second round
        reads a word from row 0 and then its complement from row 15, each differential taken with its
        expected sign.
      - sense
+     - 301 mV at tt, both reads with their expected sign (sense, extracted core)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 22 15 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure now
+   * - RV1
+     - Four of ten mismatch runs of the pattern stalled at the sense event, and the sense bench at
+       fs, sample 2, spent about 15 minutes in gmin stepping under .ic lines on every output latch.
+     - serious
+     - Every periphery latch starts from the circuit's own reset (ISO high, WLGO low, RST_N low), and
+       only the cells' storage takes .ic. The order of the default sparse solver's pivots caused the
+       slow runs (KLU now); unknowns inside the transistor model with no capacitance caused the stops
+       at -40 C (cshunt of 1e-17 F). Both are in the design failures.
+     - pattern and sense at every corner and sample in CI, none cut at its limit
+     - the read at sf finishes with cshunt (2.40 ns); the sense at ss, sample 3, still stops (open)
+   * - RV2
+     - The replica loop tripped late: RBL reached 0 V before SAE, six gates lay between the
+       detector and the word line's fall, and a read swung 0.55 VDD with 383 mV at SAE.
+     - serious
+     - A static CMOS detector on RBL that trips high, WLEN off within two gates of it and SAE within
+       three, RWL falling with WLEN.
+     - read (bl_swing), sense (bl_diff) at every corner
+     - swing 0.285 VDD at tt, 0.269 at ss, 0.294 at ff, 0.291 at sf, 0.276 at fs (read at the five
+       corners, extracted core); 301 mV at SAE at tt (sense)
+   * - RV3
+     - RWL falling onto a fully discharged RBL drove it to -0.24 V.
+     - moderate
+     - RV2's loop ends RWL sooner after the trip; rbl_undershoot is a row of the project's own.
+     - read prints RBL's lowest voltage at every corner
+     - -0.012 V at tt, +0.006 V at ss, -0.024 V at ff, -0.054 V at sf, +0.053 V at fs (read,
+       extracted core)
+   * - RV4
+     - CLK to the word line took 1.3 ns at tt, and the input flops clocked 0.5 to 0.85 ns after the
+       pin, so inputs had to be held that long.
+     - serious
+     - One clock-gate level between CLK and every flop, input delay cells on ADDR and DIN, setup and
+       hold measured at the pins.
+     - pins bench at every corner and at ss -40 C
+     - hold 0.041 ns at tt and 0.139 ns at ss -40 C, setup at most 0.077 ns (pins, schematic core);
+       the table by corner is in the datasheet
+   * - RV5
+     - Read energy 2.42 pJ at tt, 0.75 pJ of it in the sequencer's reset flops, clock gates and
+       delay chain.
+     - serious
+     - No reset where the data need none, one gate level, the smaller swing of RV2; the energy by
+       supply and by block measured.
+     - energy, with the energy by supply in the datasheet
+     - 2.50 pJ at tt (VDD 0.70, VDDP 1.80, energy on the extracted core); not met after three
+       attempts, open with its breakdown in the design failures
+   * - RV6
+     - The review record was split over two files and two document folders.
+     - minor
+     - One folder (doc/) and this one record.
+     - this file
+     - one record
+   * - RV7
+     - CI took 58 minutes and 365 CPU minutes, mostly in eleven pattern runs of about 22 minutes.
+     - serious
+     - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
+       by block (device counts in the README).
+     - CI's time on a clean clone
+     - measured on CI's next run
+   * - RV8
+     - A ratioed detector trips at about 0.74 VDD at sf -40 C and 0.47 VDD at fs 105 C, so no k
+       meets both the differential and the swing.
+     - serious
+     - A static CMOS inverter with a wide PMOS; k = 7 sized on a sweep of the detector alone.
+     - detector sweep (make crossings-detector), sense and read at every corner
+     - trip 0.564 to 0.586 VDD over the five corners (detector sweep)
+   * - RV9
+     - A bench that sleeps from reset never reaches VDDP at 0 V at -40 C within a run.
+     - moderate
+     - The wake and leak benches start asleep with VDDP at 0 V, the one exception to RV1's start
+       state.
+     - wake and leak, VDDP printed at the wake edge
+     - VDDP at -0.012 V at the wake edge (wake at tt, extracted core)
+   * - RV10
+     - A longer NMOS in the detector raises its trip and ends the word line sooner, so that planted
+       fault failed no row.
+     - moderate
+     - The planted slip goes on the detector's PMOS (ten times its length); the fault entry comes
+       with the model.
+     - a scratch run of the slip at tt
+     - swing 0.878 VDD, access 2.66 ns at tt with L = 1.3 um (read on a scratch copy, schematic
+       core), so bl_swing fails
+   * - RV11
+     - Input hold is worst at ss, not ff: 0.15 ns at ff scales to about 0.38 ns at ss.
+     - serious
+     - Setup and hold measured at every corner and at ss -40 C, a table by corner in the datasheet.
+     - pins bench at every corner and at ss -40 C
+     - hold 0.139 ns at ss -40 C, the worst case (pins, ss -40 C crossing)
