@@ -121,4 +121,4 @@ crossings-detector: build/xschem/pw_rtim.spice
 .PHONY: crossings
 
 crossings: all crossings-detector
-	python3 tools/crossings.py --out build/crossings
+	python3 tools/crossings.py --out build/crossings --jobs 4

@@ -57,6 +57,13 @@ C {devices/lab_pin.sym} 270 420 2 0 {name=l26 lab=FT}
 C {devices/lab_pin.sym} 270 450 2 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 270 480 2 0 {name=l28 lab=VSS}
 T {SAE foot: latch deaf to SO/SOB while SAE low (writes, precharge)} 320 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 750 0 0 {name=MCF l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 230 750 0 0 {name=l93 lab=FT}
+C {devices/lab_pin.sym} 270 720 2 0 {name=l94 lab=VDDP}
+C {devices/lab_pin.sym} 270 750 2 0 {name=l95 lab=VDDP}
+C {devices/lab_pin.sym} 270 780 2 0 {name=l96 lab=VDDP}
+T {MOS capacitor, about 2 fF on FT: while SAE is low FT floats,} 320 730 0 0 0.15 0.15 {}
+T {and NSO or NSOB falling would kick it below VSS} 320 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=MPSB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l29 lab=SAE}
 C {devices/lab_pin.sym} 1520 -80 2 0 {name=l30 lab=VDDP}

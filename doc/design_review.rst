@@ -183,10 +183,13 @@ Review of the first cut
      - serious
      - Every periphery latch starts from the circuit's own reset (ISO high, WLGO low, RST_N low), and
        only the cells' storage takes .ic. The order of the default sparse solver's pivots caused the
-       slow runs (KLU now); unknowns inside the transistor model with no capacitance caused the stops
-       at -40 C (cshunt of 1e-17 F). Both are in the design failures.
+       slow runs (KLU now). The stops after a read at -40 C came from pw_dout's FT, a floating node
+       of about 1 fF kicked below VSS as SAE falls; a 2 fF MOS capacitor holds it. Both are in the
+       design failures.
      - pattern and sense at every corner and sample in CI, none cut at its limit
-     - the read at sf finishes with cshunt (2.40 ns); the sense at ss, sample 3, still stops (open)
+     - every run that had stopped now finishes: the read at sf (2.40 ns), the sense at ss with its
+       8 samples (232 mV by mean less 3 sigma) and the pattern at sf with its 2 samples (256 of 256
+       bits, strobe margin at least 0.165 ns), extracted core
    * - RV2
      - The replica loop tripped late: RBL reached 0 V before SAE, six gates lay between the
        detector and the word line's fall, and a read swung 0.55 VDD with 383 mV at SAE.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pinwake crossings runs"""
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -116,23 +117,28 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS))
     parser.add_argument("--bench", action="append", choices=[bench for bench, _, _ in BENCHES])
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, one core each")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
     rows_by_config = {config: load_rows(config) for config in (MACRO, CORE)}
-    results = {}
-    failed = 0
-    for crossing in args.crossing or CROSSINGS:
-        for bench, config, _ in BENCHES:
-            if args.bench and bench not in args.bench:
-                continue
-            try:
-                results[(crossing, bench, config)] = run_one(bench, config, crossing, out)
-            except CrossingError as error:
-                print(f"crossings: {error}", file=sys.stderr)
-                results[(crossing, bench, config)] = str(error).split(": ", 1)[-1]
-                failed += 1
+    runs = [(crossing, bench, config) for crossing in args.crossing or CROSSINGS
+            for bench, config, _ in BENCHES if not args.bench or bench in args.bench]
+
+    # Run them side by side, each signoff sim on one core; the table keeps this order
+    def attempt(run):
+        crossing, bench, config = run
+        try:
+            return run_one(bench, config, crossing, out), False
+        except CrossingError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return str(error).split(": ", 1)[-1], True
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        outcomes = list(pool.map(attempt, runs))
+    results = {run: figures for run, (figures, _) in zip(runs, outcomes)}
+    failed = sum(1 for _, did_fail in outcomes if did_fail)
 
     text = table(results, rows_by_config)
     (out / "results.md").write_text(text + "\n")

@@ -228,16 +228,24 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   | pw_decoder | 0.24 |
   | replica column periphery | 0.06 |
   | 16 pw_sa | 0.05 |
-- **Runs that stop at a sense event at -40 C.** The read at sf stopped with "timestep too small" at
-  vdd_macro at 32.49 ns, as SAE fell after its second read (extracted core), as the pattern at sf,
-  sample 1, had at 247.3 ns and the sense bench at ss, samples 1 and 8. The step fell to 1e-21 s
-  without Newton's method converging. At such a step every capacitor holds its node, so Newton's
-  method can only fail at unknowns without capacitance. No node of the netlist is one: 1e-17 F on
-  every node of every subcircuit still stopped at 32.49 ns, as did 1 pF on vdd_macro, a 0 ohm
-  supply and `rshunt=1e12`. `cshunt=1e-17`, which also reaches the transistor model's internal
-  nodes (each PSP device's inner gate, source and noise nodes), passed. ngspice names vdd_macro
-  because its 1 ohm to the supply turns any swing of the macro's total current between iterations
-  into a voltage. Fix: `cshunt=1e-17` in the options of every macro bench. With it the read at tt
-  moves by 0.2% at most (1.935 against 1.933 ns, 325.1 against 325.7 mV), and the read at sf
-  finishes at 2.40 ns against 2.37 ns with reltol=1e-4, which also passes but costs 1.75 times as
-  much. The trapezoidal rule passes too but gives 2.52 ns.
+- **Runs that stop after a read at -40 C.** The read at sf stopped with "timestep too small" at
+  vdd_macro at 32.49 ns, 2.5 ns after the falling edge that ends its second read (extracted core),
+  as did the pattern at sf, samples 1 and 2 (22.5 and 192.5 ns), and the sense bench at ss,
+  sample 3 (12.41 ns). The step fell to 1e-21 s without Newton's method converging. In every case
+  SAE had just fallen: each SA output that had resolved low rises again towards its bitline, so
+  NSO or NSOB in pw_dout falls within about 0.1 ns while MNF is already off. FT, the source node
+  that MNS and MNR share, then floats with about 1 fF of its own and is kicked below VSS (to
+  -0.16 V at the last step that converged). Adding 1 fF on FT let the read at sf and the sense run
+  at ss, sample 3, finish, as did 5 fF on the SA's TAIL, which slows the SA output's rise. 1e-17 F
+  on every node of the netlist, 1 pF on vdd_macro and `rshunt=1e12` did not; `cshunt=1e-17` let
+  the read at sf finish but not the sense run. ngspice names vdd_macro because its 1 ohm to the
+  supply turns any swing of the macro's total current between iterations into a voltage. Fix: a
+  PMOS capacitor of about 2 fF (0.5/0.3 um) on FT in pw_dout. The read at sf then gives 2.40 ns,
+  as with 1 fF in a scratch copy, against 2.37 ns with reltol=1e-4, which had also passed at 1.75
+  times the cost. The sense run at ss with its 8 samples and the pattern at sf with its 2 samples
+  then finish as well. A tighter charge tolerance (chgtol=1e-16) also carried the sense run past
+  the stop, at 2.5 times the transient's iterations.
+- **Ten fixed gmin steps for the operating point.** On the sense bench at ss, ngspice's fixed
+  stepping (gminsteps=10) found the operating point in 218 iterations against 613 for its dynamic
+  stepping, with the same figures. It failed at ff on 2 of 8 samples, and on the read at ff and the
+  wake at sf, so every bench keeps the dynamic stepping.
