@@ -145,6 +145,19 @@ def deck(name, spec):
     return "\n".join(lines) + "\n"
 
 
+# The read path alone starts without an operating point: its supplies, bitlines and RBL at VDD, the
+# cells at their words and every other node at 0 V, and its own resets (ISO high, WLGO low, precharge
+# on) settle the periphery in the 5 ns before the first read. Gmin stepping took 600 to 1,300
+# iterations here, more than the transient.
+SENSE_START = "* start without an operating point, from the supplies, the precharged bitlines and the cells"
+SENSE_TRAN = ".tran 20p {tstop} 0 1n uic"
+
+
+def sense_start(bit_lines):
+    nodes = ["vdd_macro", "vddp", "rbl", "rblb"] + bit_lines.split()
+    return ".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes)
+
+
 def sense():
     """The read path alone, with its controls from kit buffers in place of the sequencer."""
     word_lines = " ".join(["wl0"] + ["0"] * 14 + ["wl15"])
@@ -154,8 +167,8 @@ def sense():
     vectors = " ".join(f"v(bl{i}) v(blb{i})" for i in BITS)
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
-                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=TRAN, options=OPTIONS,
-                        option_line=OPTION_LINE)
+                        loads=loads, vectors=vectors, saves=saves, step=STEP, tran=SENSE_TRAN,
+                        options=SENSE_START, option_line=sense_start(bit_lines))
 
 
 SENSE = """* Pinwake sense bench
