@@ -25,7 +25,7 @@ xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 * storage of the two far cells
 .ic v(xarray.xr15c15.q)=0 v(xarray.xr15c15.qb)={vdd} v(xarray.xr15c14.q)={vdd} v(xarray.xr15c14.qb)=0
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option method=gear
 .tran 10p 4n 0 50p
 
 .control

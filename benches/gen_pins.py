@@ -175,8 +175,8 @@ def deck(description, moves):
              + [f"v(xdec.p{bank}{i})" for bank in "ab" for i in range(4)])
     lines += [
         "",
-        "* absolute tolerances 0.1 nA and 10 uV; step ceiling 100 ps: the edges set finer steps where they need them",
-        ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+        "* ngspice's default tolerances; step ceiling 100 ps: the edges set finer steps where they need them",
+        ".option method=gear",
         f".tran 10p {description['stop_ns']:.1f}n 0 100p",
         "",
         ".control",

@@ -163,6 +163,10 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **Absolute tolerances loosened to get past the stalls.** The decks ran with 0.1 nA and 10 uV. With
   KLU, ngspice's defaults (1 pA, 1 uV) give the pattern's figures at tt within 0.1% for the same cost
   (831 s against 820 s), so the decks use the defaults again.
+- **Loosened absolute tolerances left in two decks.** The pin timing bench and the core's read
+  current bench still ran with 0.1 nA and 10 uV. With ngspice's defaults the pins bench gives the
+  same hold at ss -40 C (0.1392 ns) and at tt (0.0414 ns), and the far read current at ss is the same
+  10.30 uA, so both use the defaults now.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
 
