@@ -25,25 +25,25 @@ C {devices/lab_pin.sym} 520 -130 2 0 {name=l6 lab=BLB}
 C {devices/lab_pin.sym} 520 -100 2 0 {name=l7 lab=VDDP}
 C {devices/lab_pin.sym} 520 -70 2 0 {name=l8 lab=SOB}
 T {isolation, copy of MPI1} 570 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPL1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l9 lab=SOB}
 C {devices/lab_pin.sym} 20 70 2 0 {name=l10 lab=VDDP}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l11 lab=VDDP}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l12 lab=SO}
 T {latch pull-up: restores the winning side; small so the NMOS pair decides} 70 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPL2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPL2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l13 lab=SO}
 C {devices/lab_pin.sym} 520 70 2 0 {name=l14 lab=VDDP}
 C {devices/lab_pin.sym} 520 100 2 0 {name=l15 lab=VDDP}
 C {devices/lab_pin.sym} 520 130 2 0 {name=l16 lab=SOB}
 T {latch pull-up, copy of MPL1} 570 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l17 lab=SOB}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l18 lab=SO}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l20 lab=TAIL}
-T {latch NMOS: sets the offset (3.9 mV um / sqrt(WL) = 13 mV a device) and the resolve speed; narrow, as SO's swing is recharged every read} 70 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNL2 l=0.15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch NMOS: sets the offset (3.9 mV um / sqrt(WL) = 10 mV a device) and the resolve speed} 70 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNL2 l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l21 lab=SO}
 C {devices/lab_pin.sym} 520 270 2 0 {name=l22 lab=SOB}
 C {devices/lab_pin.sym} 520 300 2 0 {name=l23 lab=VSS}
