@@ -207,27 +207,60 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   at ss (sigma 0.26 uA, `signoff sim signoff/pw_array.toml array_read --corner ss --samples 8`).
   The row is nominal and met. The current is the frozen cell's own (access device 0.15/0.9 um), so
   a slower bitline at ss under mismatch is left to the replica loop's margins.
-- **Read energy over its limit (open).** On the extracted core the macro takes 2.50 pJ a read at
-  tt (energy bench, limit 2.0 pJ), 0.70 pJ on VDD and 1.80 pJ on VDDP. Three attempts are recorded.
-  The first cut took 2.42 pJ on the schematic core, 0.75 pJ of it in the sequencer's 24 reset flops
-  and clock gates. The revised loop and sequencer (one clock gate, DIN latches closed only at a
-  write, swing 0.285 VDD in place of 0.55) took 2.45 pJ on the schematic core and 2.50 pJ on the
-  extracted one, whose word lines and bitlines are heavier than estimated. A footer on the detector,
-  opened by the replica latch, was tried against a crowbar current while RBL waits at the trip point
-  for precharge; it gave 2.51 pJ, because RBL goes on to 0 V after the trip and the detector carries
-  no such current (scratch run at tt). The breakdown below is from a scratch copy of the energy run
-  at tt with a 0 V source in each block's supply. No block holds the 0.5 pJ to be saved, so each of
-  the largest would have to lose most of its share.
+- **Read energy over its limit (open).** On the extracted core the macro took 2.50 pJ a read at
+  tt (energy bench, limit 2.0 pJ), 0.70 pJ on VDD and 1.80 pJ on VDDP. The first cut took 2.42 pJ on
+  the schematic core, 0.75 pJ of it in the sequencer's 24 reset flops and clock gates. The revised
+  loop and sequencer (one clock gate, DIN latches closed only at a write, swing 0.285 VDD in place of
+  0.55) took 2.45 pJ on the schematic core and 2.50 pJ on the extracted one, whose word lines and
+  bitlines are heavier than estimated. A footer on the detector, opened by the replica latch, was
+  tried against a crowbar current while RBL waits at the trip point for precharge. It gave 2.51 pJ,
+  because RBL goes on to 0 V after the trip and the detector carries no such current.
 
-  | block | pJ a read |
+  A 0 V source on every device or kit cell that touches a supply then gave the energy by device
+  (scratch copy of the energy run at tt, extracted core, 2.50 pJ). Much of the periphery's share was
+  the crowbar current of wide drivers behind slow edges, not the nets that they drive:
+
+  | device | pJ a read |
   |---|---|
-  | pw_seq (ADDR flops 0.22, other flops 0.10, clock gate 0.10, decode delay 0.09, PRE_N 0.05, WLGO 0.04) | 0.70 |
-  | pw_rtim (RWL driver 0.14, SAE driver 0.17, detector 0.06, WLEN and the latch 0.30) | 0.67 |
-  | 16 pw_dout with their DOUT loads | 0.51 |
-  | 16 pw_pre | 0.27 |
-  | pw_decoder | 0.24 |
-  | replica column periphery | 0.06 |
-  | 16 pw_sa | 0.05 |
+  | 16 DOUT pull-ups, with the bench's DOUT loads | 0.24 |
+  | 32 precharge devices (bitlines and the SA's resolved node) | 0.24 |
+  | WLEN pull-up stack in pw_rtim | 0.18 |
+  | SAE driver in pw_rtim | 0.17 |
+  | word-line and RWL pull-ups, 0.11 each | 0.21 |
+  | pw_seq: clock gate 0.10, ADDR flops 0.22, PRE_N 0.08, decode delay 0.09, control flops 0.10 | 0.71 |
+  | 16 pw_dout latches: SO and SAE inverters, set and reset stacks | 0.29 |
+
+  The sizes were then cut in scratch copies of the same run, one group at a time:
+
+  | change | pJ a read |
+  |---|---|
+  | SAE driver 16/6 um to 8/3 um | 2.47 |
+  | WLEN gates in each row 3/1 um to 1.5/0.6 um, WLEN's drivers halved | 2.42 |
+  | pw_dout's output driver and set and reset stacks about halved (ADDR flops at drive 1 gave 0.008 pJ more) | 2.38 |
+  | the three together, with the SA's latch at 0.6 um NMOS and 0.3 um PMOS | 2.24 |
+  | as above, SAE driver 6/2 um, output driver 1/1/0.6 um, WLEN 1/0.5 um, detector halved | 2.16 |
+
+  The last set drove RBL below ground again: the smaller detector and kill path let RBL reach 0 V
+  before RWL fell, and RWL's fall coupled it to -0.187 V at tt, -0.151 V at ss and -0.183 V at sf
+  (read bench, extracted core). A halved detector alone gave -0.17 V in the energy run. The detector
+  therefore stays at 8/1 um and WLEN's gates at 1.5/0.6 um, which keeps RBL at -0.054 V at tt and
+  -0.083 V at sf. The narrower SA latch (0.6/0.3 um, about 0.02 pJ) was dropped as well. With it,
+  mismatch sample 2 of the sense bench stopped with "timestep too small" at vdd_macro at tt (6.42 ns)
+  and at ss (12.18 ns). With the latch back at 1/0.4 um the same sample at ss finished, but sample 1
+  at ss stopped at its first time point, so these stops move with small changes of the netlist and
+  are not traced to one block (open, see the stops at a sense event below). The
+  sizes now in the schematics are the row driver's WLEN gates at 1.5/0.6 um, WLEN's kill NMOS at 6 um
+  and its pull-up stack at 3/4 um, the SAE driver at 6/2 um, and pw_dout's output driver at 1/1/0.6 um
+  with its stacks at 0.5 um.
+
+  With these sizes the macro takes 2.24 pJ a read at tt, 0.70 pJ on VDD and 1.54 pJ on VDDP
+  (`signoff sim signoff/pinwake.toml energy --corner tt --samples 0`, extracted core, 298 s of CPU),
+  against 2.0 pJ. Note that the same bench stopped with "timestep too small" at vdd_macro on the tree
+  before these changes (62.0 ns) and with the narrower SA latch (51.9 ns), both with `cshunt=1e-17`,
+  so the run's finishing is not settled by this change.
+
+  Still open: the sequencer (0.70 pJ, unchanged here) and the DOUT loads (about 0.2 pJ) are about
+  0.9 pJ of what is left, so the row also needs the sequencer's clocking cut.
 - **Runs that stop at a sense event at -40 C.** The read at sf stopped with "timestep too small" at
   vdd_macro at 32.49 ns, as SAE fell after its second read (extracted core), as the pattern at sf,
   sample 1, had at 247.3 ns and the sense bench at ss, samples 1 and 8. The step fell to 1e-21 s
