@@ -243,7 +243,7 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   The last set drove RBL below ground again: the smaller detector and kill path let RBL reach 0 V
   before RWL fell, and RWL's fall coupled it to -0.187 V at tt, -0.151 V at ss and -0.183 V at sf
   (read bench, extracted core). A halved detector alone gave -0.17 V in the energy run. The detector
-  therefore stays at 8/1 um and WLEN's gates at 1.5/0.6 um, which keeps RBL at -0.054 V at tt and
+  therefore stays at 8/1 um and WLEN's gates at 1.5/0.6 um, which keeps RBL at -0.053 V at tt and
   -0.083 V at sf. The narrower SA latch (0.6/0.3 um, about 0.02 pJ) was dropped as well. With it,
   mismatch sample 2 of the sense bench stopped with "timestep too small" at vdd_macro at tt (6.42 ns)
   and at ss (12.18 ns). With the latch back at 1/0.4 um the same sample at ss finished, but sample 1
