@@ -246,9 +246,10 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   therefore stays at 8/1 um and WLEN's gates at 1.5/0.6 um, which keeps RBL at -0.053 V at tt and
   -0.083 V at sf. The narrower SA latch (0.6/0.3 um, about 0.02 pJ) was dropped as well. With it,
   mismatch sample 2 of the sense bench stopped with "timestep too small" at vdd_macro at tt (6.42 ns)
-  and at ss (12.18 ns). With the latch back at 1/0.4 um the same sample at ss finished, but sample 1
-  at ss stopped at its first time point, so these stops move with small changes of the netlist and
-  are not traced to one block (open, see the stops at a sense event below). The
+  and at ss (12.18 ns). With the latch back at 1/0.4 um the same sample at ss finished, but samples 1
+  (its operating point) and 8 (6.98 ns) at ss and sample 2 at tt (11.6 ns) stopped, while the tree
+  before these changes finished samples 1 and 2 at ss. These stops move with small changes of the
+  netlist and are not traced to one block (open, see the stops at a sense event below). The
   sizes now in the schematics are the row driver's WLEN gates at 1.5/0.6 um, WLEN's kill NMOS at 6 um
   and its pull-up stack at 3/4 um, the SAE driver at 6/2 um, and pw_dout's output driver at 1/1/0.6 um
   with its stacks at 0.5 um.
