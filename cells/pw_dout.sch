@@ -76,25 +76,25 @@ C {devices/lab_pin.sym} 1520 20 2 0 {name=l34 lab=SAEB}
 C {devices/lab_pin.sym} 1520 50 2 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1520 80 2 0 {name=l36 lab=VSS}
 T {local not-SAE} 1570 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l37 lab=SAEB}
 C {devices/lab_pin.sym} 1520 220 2 0 {name=l38 lab=VDDP}
 C {devices/lab_pin.sym} 1520 250 2 0 {name=l39 lab=VDDP}
 C {devices/lab_pin.sym} 1520 280 2 0 {name=l40 lab=PR}
 T {reset: a resolved 0 (SO low) also pulls QB up, one stage to DOUT} 1570 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=MPR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=MPR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 350 0 0 {name=l41 lab=SO}
 C {devices/lab_pin.sym} 1520 320 2 0 {name=l42 lab=PR}
 C {devices/lab_pin.sym} 1520 350 2 0 {name=l43 lab=VDDP}
 C {devices/lab_pin.sym} 1520 380 2 0 {name=l44 lab=QB}
 T {SO gate: same load as MPS2 on SOB} 1570 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MPS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l45 lab=SAEB}
 C {devices/lab_pin.sym} 1820 220 2 0 {name=l46 lab=KQ}
 C {devices/lab_pin.sym} 1820 250 2 0 {name=l47 lab=VDDP}
 C {devices/lab_pin.sym} 1820 280 2 0 {name=l48 lab=PS}
 T {set: a resolved 1 (SOB low) also pulls Q up; under the ISO cut} 1870 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=MPS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=MPS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 350 0 0 {name=l49 lab=SOB}
 C {devices/lab_pin.sym} 1820 320 2 0 {name=l50 lab=PS}
 C {devices/lab_pin.sym} 1820 350 2 0 {name=l51 lab=VDDP}
@@ -136,19 +136,19 @@ C {devices/lab_pin.sym} 520 770 2 0 {name=l74 lab=Q}
 C {devices/lab_pin.sym} 520 800 2 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 520 830 2 0 {name=l76 lab=VSS}
 T {keeper} 570 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPO1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l77 lab=ISO}
 C {devices/lab_pin.sym} 1020 470 2 0 {name=l78 lab=VDDP}
 C {devices/lab_pin.sym} 1020 500 2 0 {name=l79 lab=VDDP}
 C {devices/lab_pin.sym} 1020 530 2 0 {name=l80 lab=OX}
-T {output pull-up, 2 x 1u in series: 10 fF + a kit input in ~150 ps; wider only adds crowbar on QB's edge} 1070 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output pull-up, 2 x 3u in series: 10 fF + a kit input in ~60 ps} 1070 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPO2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l81 lab=QB}
 C {devices/lab_pin.sym} 1020 570 2 0 {name=l82 lab=OX}
 C {devices/lab_pin.sym} 1020 600 2 0 {name=l83 lab=VDDP}
 C {devices/lab_pin.sym} 1020 630 2 0 {name=l84 lab=DOUT}
 T {output pull-up} 1070 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNO l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l85 lab=QB}
 C {devices/lab_pin.sym} 1020 720 2 0 {name=l86 lab=DOUT}
 C {devices/lab_pin.sym} 1020 750 2 0 {name=l87 lab=VSS}

@@ -50,13 +50,14 @@ C {devices/lab_pin.sym} 470 220 2 0 {name=l20 lab=DET}
 C {devices/lab_pin.sym} 470 250 2 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 470 280 2 0 {name=l22 lab=VSS}
 T {WLEN = not (DET or X): the detector's own NOR ends the word lines} -80 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNK l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNK l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l23 lab=DET}
 C {devices/lab_pin.sym} 20 470 2 0 {name=l24 lab=WLEN}
 C {devices/lab_pin.sym} 20 500 2 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 20 530 2 0 {name=l26 lab=VSS}
 T {the kill edge: 17 row NAND3 inputs} 70 475 0 0 0.12 0.12 {}
-T {(2.1u of gate each) and 18 fF of wire} 70 487 0 0 0.12 0.12 {}
+T {and 18 fF of wire, about 50 ps at} 70 487 0 0 0.12 0.12 {}
+T {tt} 70 499 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=MNX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 500 0 0 {name=l27 lab=X}
 C {devices/lab_pin.sym} 470 470 2 0 {name=l28 lab=WLEN}
@@ -64,14 +65,14 @@ C {devices/lab_pin.sym} 470 500 2 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 470 530 2 0 {name=l30 lab=VSS}
 T {holds WLEN low outside WLGO and} 520 475 0 0 0.12 0.12 {}
 T {once latched} 520 487 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPK l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPK l=0.13u w=5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l31 lab=DET}
 C {devices/lab_pin.sym} 920 470 2 0 {name=l32 lab=VDDP}
 C {devices/lab_pin.sym} 920 500 2 0 {name=l33 lab=VDDP}
 C {devices/lab_pin.sym} 920 530 2 0 {name=l34 lab=NW}
 T {pull-up stack: the start edge} 970 475 0 0 0.12 0.12 {}
 T {only, kept small to spare DET} 970 487 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 500 0 0 {name=MPX l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 500 0 0 {name=MPX l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1330 500 0 0 {name=l35 lab=X}
 C {devices/lab_pin.sym} 1370 470 2 0 {name=l36 lab=NW}
 C {devices/lab_pin.sym} 1370 500 2 0 {name=l37 lab=VDDP}
@@ -181,15 +182,15 @@ C {devices/lab_pin.sym} 470 1460 2 0 {name=l108 lab=N4}
 C {devices/lab_pin.sym} 470 1490 2 0 {name=l109 lab=VDDP}
 C {devices/lab_pin.sym} 470 1520 2 0 {name=l110 lab=SAEB}
 T {SAE driver} -80 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPSE l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPSE l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 1740 0 0 {name=l111 lab=SAEB}
 C {devices/lab_pin.sym} 20 1710 2 0 {name=l112 lab=VDDP}
 C {devices/lab_pin.sym} 20 1740 2 0 {name=l113 lab=VDDP}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l114 lab=SAE}
 T {17 sense amplifiers and 16 output} 70 1715 0 0 0.12 0.12 {}
-T {latches, about 70 fF; no wider, as} 70 1727 0 0 0.12 0.12 {}
-T {SAEB's slow edge costs crowbar} 70 1739 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1740 0 0 {name=MNSE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latches, about 70 fF, in about 40} 70 1727 0 0 0.12 0.12 {}
+T {ps} 70 1739 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 1740 0 0 {name=MNSE l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 1740 0 0 {name=l115 lab=SAEB}
 C {devices/lab_pin.sym} 470 1710 2 0 {name=l116 lab=SAE}
 C {devices/lab_pin.sym} 470 1740 2 0 {name=l117 lab=VSS}

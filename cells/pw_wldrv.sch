@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 320 -80 2 0 {name=l6 lab=VDDP}
 C {devices/lab_pin.sym} 320 -50 2 0 {name=l7 lab=VDDP}
 C {devices/lab_pin.sym} 320 -20 2 0 {name=l8 lab=X}
 T {NAND3 pull-up} 370 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=MPW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=MPW l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l9 lab=WLEN}
 C {devices/lab_pin.sym} 620 -80 2 0 {name=l10 lab=VDDP}
 C {devices/lab_pin.sym} 620 -50 2 0 {name=l11 lab=VDDP}
 C {devices/lab_pin.sym} 620 -20 2 0 {name=l12 lab=X}
-T {WLEN pull-up: X rising is the word line's kill; 1.5u, as its gate loads WLEN in 17 rows; RWL's copy must still fall before RBL reaches ground} 670 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNW l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WLEN pull-up: X rising is the word line's kill, so it is the widest pull-up} 670 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l13 lab=WLEN}
 C {devices/lab_pin.sym} 20 120 2 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l15 lab=VSS}

@@ -118,7 +118,7 @@ First round
      - serious
      - DIN flops on a clock gated by CS and WE, ADDR on one gated by CS; every clocked cell budgeted.
      - energy
-     - 2.24 pJ a read at tt, 0.70 on VDD and 1.54 on VDDP (energy, extracted core); not met, open
+     - 2.50 pJ a read at tt, 0.70 on VDD and 1.80 on VDDP (energy, extracted core); not met, open
    * - DR15
      - A length slip in the SAE driver could not fail a row.
      - moderate
@@ -222,7 +222,7 @@ Review of the first cut
      - No reset where the data need none, one gate level, the smaller swing of RV2; the energy by
        supply and by block measured.
      - energy, with the energy by supply in the datasheet
-     - 2.24 pJ at tt (VDD 0.70, VDDP 1.54, energy on the extracted core); not met after four
+     - 2.50 pJ at tt (VDD 0.70, VDDP 1.80, energy on the extracted core); not met after four
        attempts, open with its breakdown in the design failures
    * - RV6
      - The review record was split over two files and two document folders.

@@ -1,9 +1,9 @@
 # Pinwake datasheet
 
 Pinwake is a 16-word by 16-bit synchronous SRAM on IHP SG13G2 sg13_lv devices, with one supply from
-1.08 to 1.32 V and a power-gated periphery. Every figure below comes from transistor-level simulation of
-the schematic with estimated wire loads; the run that made it is named beside it. No layout exists
-yet, so no figure here is extracted.
+1.08 to 1.32 V and a power-gated periphery. Every figure below comes from transistor-level simulation
+in ngspice of the drawn core as extracted (capacitance only) beside the schematic of the periphery,
+and names its run.
 
 ## Pins
 
@@ -32,38 +32,35 @@ header on at once, before any edge. The first edge after that (the wake edge) ra
 released at the following falling edge, and the next edge takes the first access. An access at a sleep
 or a wake edge is ignored. The array keeps its data throughout.
 
-The input flops clock about 0.5 ns (tt) to 0.85 ns (ss) after the CLK pin, behind the macro's clock
-gates. ADDR, DIN, CS and WE must therefore be held that long after the edge. The benches change them
-at the falling edge.
+ADDR, DIN, CS, WE and SLEEP pass a delay cell on their way to flops and latches behind one clock
+gate, so that their hold time at the pins stays short. The table gives setup and hold at the pins
+by corner from the pins bench, which moves ADDR around the edge in steps of 35 ps and DIN in steps
+of 12.5 ps. A setup of 0 means that a move at the edge itself is still taken.
+
+⟪PINS⟫
 
 ![Read cycle at tt](img/read_tt.png)
 
 The plot shows the second read of the read bench at tt: the word line and RWL rise about 1 ns after
-the edge, RBL falls to the detector's threshold, SAE fires and DOUT follows (read bench, schematic).
+the edge, RBL falls to the detector's threshold, SAE fires and DOUT follows (read bench, made before
+the core was drawn, on the schematic).
 
 ## Figures
 
-| figure | tt | ss | ff | sf | fs | limit | run |
-|---|---|---|---|---|---|---|---|
-| read access, clock pin to the slowest DOUT at 50% (ns) | 1.99 | 3.18 | 1.33 | 2.42 | 1.84 | at most 5.0 | read |
-| bitline differential at SAE, least of 8 mismatch samples (mV) | 383 | 322 | 442 | 359 | 402 | at least 100 | sense |
-| largest bitline swing in a read (VDD) | 0.554 | 0.504 | 0.586 | 0.578 | 0.520 | at most 0.45 | read |
-| wake edge to the first correct read (ns) | 12.0 | 13.2 | 11.3 | 12.4 | 11.8 | at most 20 | wake |
-| read energy, average of eight reads at 100 MHz (pJ) | 2.42 | | | | | at most 2.0 | energy |
-| sleep current of the whole macro (nA a bit) | | | 19.0 at 105 C | | | at most 25 | leak |
-| strobe margin of the sequencer, least over the pattern (ns) | 0.27 | 0.40 | 0.18 | | | | pattern |
-
-The figures come from one sign-off run of the schematic with estimated wire loads (see the README),
-made before the decks' absolute tolerances were set to 0.1 nA and 10 uV. The sf and fs strobe margins
-are missing because those mismatch runs of the pattern did not finish in that run.
+⟪FIGURES⟫
 
 Corners: tt 1.20 V 27 C; ss 1.08 V 105 C; ff 1.32 V -40 C; sf 1.08 V -40 C; fs 1.32 V 105 C. The
-sleep current is taken at ff, 1.32 V and 105 C.
+sleep current is taken at ff, 1.32 V and 105 C. The read energy is the average of eight reads of
+varied words at 100 MHz and tt, from both supplies: VDD feeds the array and the sequencer, VDDP the
+periphery behind the header.
+
+## Area
+
+The drawn core, 16 x 16 cells and the replica column with their ties, measures ⟪AREA⟫ um2 over its
+bounding box; the bitcell is 2.94 x 2.33 um (6.85 um2).
+
+![Drawn core](img/pw_array.png)
 
 ## Known limits of this version
 
-- The bitline swing exceeds the specification's 0.45 VDD at every corner, because the word line stays
-  on about 0.27 ns after sense enable.
-- The read energy at tt exceeds the specification's 2 pJ, mostly in the sequencer's flops.
-- The array is not drawn, so no figure is extracted, and the area is not known yet. The bitcell is
-  estimated at 6.7 um2 (2.9 x 2.3 um) from its devices.
+- The read energy at tt exceeds the specification's 2 pJ (⟪ENERGY⟫ pJ).

@@ -254,8 +254,8 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   (its operating point) and 8 (6.98 ns) at ss and sample 2 at tt (11.6 ns) stopped, while the tree
   before these changes finished samples 1 and 2 at ss. These runs carried neither the capacitor on
   pw_dout's FT nor its fix (see the stops after a read below). The
-  sizes now in the schematics are the row driver's WLEN gates at 1.5/0.6 um, WLEN's kill NMOS at 6 um
-  and its pull-up stack at 3/4 um, the SAE driver at 6/2 um, and pw_dout's output driver at 1/1/0.6 um
+  set kept for a while was the row driver's WLEN gates at 1.5/0.6 um, WLEN's kill NMOS at 6 um and
+  its pull-up stack at 3/4 um, the SAE driver at 6/2 um, and pw_dout's output driver at 1/1/0.6 um
   with its stacks at 0.5 um.
 
   With these sizes the macro takes 2.24 pJ a read at tt, 0.70 pJ on VDD and 1.54 pJ on VDDP
@@ -263,8 +263,14 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   against 2.0 pJ. Before the capacitor on FT, the same bench had stopped with "timestep too small"
   at vdd_macro on the tree before these changes (62.0 ns) and with the narrower SA latch (51.9 ns).
 
-  Still open: the sequencer (0.70 pJ, unchanged here) and the DOUT loads (about 0.2 pJ) are about
-  0.9 pJ of what is left, so the row also needs the sequencer's clocking cut.
+  These sizes were then taken back. At the crossing of ss transistors with 1.08 V and -40 C they
+  let RWL's fall drive RBL to -0.116 V (read bench, extracted core, `make crossings`), below the
+  -0.1 V of the project's own row, where the earlier sizes keep it above; the read slowed by about
+  5% at every corner; and two runs at tt (pattern and energy) and the sense run at ss with bcs
+  passives stopped at a sense event. The macro therefore keeps the earlier sizes and 2.50 pJ.
+
+  Still open: the sequencer (0.70 pJ) and the DOUT loads (about 0.2 pJ) are about 0.9 pJ of the
+  total, so the row also needs the sequencer's clocking cut, which is not started.
 - **Runs that stop after a read at -40 C.** The read at sf stopped with "timestep too small" at
   vdd_macro at 32.49 ns, 2.5 ns after the falling edge that ends its second read (extracted core),
   as did the pattern at sf, samples 1 and 2 (22.5 and 192.5 ns), and the sense bench at ss,
