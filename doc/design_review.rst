@@ -77,7 +77,7 @@ First round
      - Detector threshold set by its NMOS; RWL loaded like a word line; k chosen against the row's
        statistic at sf with the swing at fs.
      - sense at every corner
-     - 301 mV at tt; least corner by mean less 3 sigma in CI (sense, 8 samples a corner)
+     - 233 mV at ss, the least corner, by mean less 3 sigma of 8 samples (sense, extracted core)
    * - DR9
      - Reset skipped the wake sequence: a read 3 ns after the header turns on.
      - serious
@@ -112,7 +112,7 @@ First round
      - A static gate stops the clock at the pin, its enable changing only while CLK is low; wake
        starts from SLEEP's level.
      - leak, with CLK toggling at 100 MHz
-     - 7.7 nA a bit at 1.32 V and 105 C with CLK running (leak, extracted core)
+     - 21.2 nA a bit at ff, 1.32 V and 105 C with CLK running (leak, extracted core)
    * - DR14
      - Read energy undercounted the sequencer: about 2.0 pJ.
      - serious
@@ -183,9 +183,9 @@ Review of the first cut
      - serious
      - Every periphery latch starts from the circuit's own reset (ISO high, WLGO low, RST_N low), and
        only the cells' storage takes .ic. The order of the default sparse solver's pivots caused the
-       slow runs (KLU now). The stops after a read at -40 C came from pw_dout's FT, a floating node
-       of about 1 fF kicked below VSS as SAE falls; a 2 fF MOS capacitor holds it. Both are in the
-       design failures.
+       slow runs (KLU now). The stops at a sense event came with pw_dout's FT, a floating node of
+       about 1 fF kicked below VSS as SAE falls; a 2 fF MOS capacitor holds it. Both are in the
+       design failures, with what is still open about the second.
      - pattern and sense at every corner and sample in CI, none cut at its limit
      - every run that had stopped now finishes: the read at sf (2.40 ns), the sense at ss with its
        8 samples (232 mV by mean less 3 sigma) and the pattern at sf with its 2 samples (256 of 256
@@ -213,8 +213,8 @@ Review of the first cut
      - One clock-gate level between CLK and every flop, input delay cells on ADDR and DIN, setup and
        hold measured at the pins.
      - pins bench at every corner and at ss -40 C
-     - hold 0.041 ns at tt and 0.139 ns at ss -40 C, setup at most 0.077 ns (pins, schematic core);
-       the table by corner is in the datasheet
+     - hold 0.041 ns at tt and 0.139 ns at ss -40 C, setup at most 0.077 ns (pins); the table by
+       corner is in the datasheet
    * - RV5
      - Read energy 2.42 pJ at tt, 0.75 pJ of it in the sequencer's reset flops, clock gates and
        delay chain.
@@ -265,4 +265,4 @@ Review of the first cut
      - serious
      - Setup and hold measured at every corner and at ss -40 C, a table by corner in the datasheet.
      - pins bench at every corner and at ss -40 C
-     - hold 0.139 ns at ss -40 C, the worst case (pins, ss -40 C crossing)
+     - hold 0.139 ns at ss -40 C, the worst case (pins)

@@ -36,16 +36,38 @@ and idle cycles. At the falling edge WLGO falls, and precharge returns once the 
 
 Every macro bench simulates the drawn core, pw_array with its replica column, as Magic extracts it
 (capacitance only), beside the transistor-level schematic of the periphery and the sequencer's
-netlist of kit cells. The figures below are from CI's run of this tree, `signoff run
-signoff/pinwake.toml` on 8 cores; each run leaves its figures in build/signoff/pinwake/report.json.
-Mismatch rows give the worst figure over their samples.
+netlist of kit cells. The figures below are from `signoff sim` runs of this tree, one bench over its
+corners at a time (for example `signoff sim signoff/pinwake.toml read --samples 0`, or
+`--samples 8` for the sense bench); CI's run, `signoff run signoff/pinwake.toml`, repeats them with
+every mismatch sample and leaves its figures in build/signoff/pinwake/report.json.
 
-⟪RESULTS⟫
+| row | limit | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: pattern on the full array, bits | 256 | 256 | | | 256, 256, 256 | | met where run (tt, and sf with 2 samples); the other samples run in CI |
+| read_access: clock edge to the slowest DOUT, ns | at most 5.0 | 1.93 | 3.13 | 1.27 | 2.40 | 1.73 | met |
+| read_access_tt (stretch), ns | at most 3.0 at tt | 1.93 | | | | | met |
+| bl_diff: differential at SAE, mean less 3 sigma of 8 samples, mV | at least 100 | 278 | 233 | 316 | 248 | 293 | met |
+| bl_swing: largest bitline swing in a read, VDD | at most 0.45 | 0.285 | 0.269 | 0.294 | 0.291 | 0.276 | met |
+| wake_time: wake edge to the first correct read, ns | at most 20 | 11.9 | 13.1 | 11.3 | 12.4 | 11.7 | met |
+| wake_retained, bits | 256 | 256 | 256 | 256 | 256 | 256 | met |
+| sleep_leakage at ff, 1.32 V, 105 C, nA a bit | at most 25 | | | 21.2 | | | met |
+| read_energy at tt, 100 MHz, pJ (VDD + VDDP) | at most 2.0 | 2.50 (0.70 + 1.80) | | | | | not met (signoff/pending) |
+| strobe_order, ns (the project's own) | at least 0.05 | 0.141 | | | 0.165 | | met where run |
+| dout_hold, bits (the project's own) | 256 | 256 | | | 256 | | met where run |
+| wordline_glitch, V (the project's own) | at most 0.2 | 0.004 | | | 0.004 | | met where run |
+| dout_cleared, bits (the project's own) | 32 | 32 | 32 | 32 | 32 | 32 | met |
+| rbl_undershoot: RBL's lowest level in a read, V (the project's own) | at least -0.1 | -0.013 | +0.006 | -0.024 | -0.056 | +0.053 | met |
+| pin_setup and pin_hold at the pins, ns (the project's own) | at most 0.3 and 0.15 | 0.042, 0.041 | 0.077, 0.061 | 0.036, 0.045 | 0.000, 0.088 | 0.064, 0.045 | met; at ss -40 C 0.000, 0.139 |
+| far_read_current of the core alone, uA (pw_array's own) | at least 10 | 20.0 | 10.3 | 35.1 | 16.0 | 21.5 | met |
 
-The drawn core (`make layout`, layout/pw_array.tcl) measures ⟪AREA⟫ um2 over its bounding box, and
+The model, the logic bench and the flow (model_access, logic_bench, logic_checks, logic_reset and
+the flow's six rows) are not built yet and stand in signoff/pending with the read energy. The read
+energy is over its limit after four recorded attempts; the design failures give its breakdown.
+
+The drawn core (`make layout`, layout/pw_array.tcl) measures 2,149 um2 over its bounding box, and
 the bitcell 2.94 x 2.33 um (6.85 um2). signoff/pw_array.toml signs the core off on its own: DRC with
 no error, LVS matched, and the far cell's read current through the extracted bitline at every corner
-(⟪IREAD⟫ at ss against 10 uA).
+(10.3 uA at ss against 10 uA).
 
 ## Commands
 
@@ -73,12 +95,22 @@ Every simulation runs on one thread with KLU and Gear integration, ngspice's def
 a step ceiling of its own. The whole-macro benches start from the periphery's own reset and find
 their operating point by gmin stepping; the read path alone starts without one, from its supplies,
 precharged bitlines and cells. CI's run on a clean clone took ⟪CIWALL⟫ on 8 cores and ⟪CICPU⟫ CPU
-minutes in all (`time bash .ci/run`). The table gives each bench's run at tt in that run, where
-eight simulations shared the cores; a run takes one core, so its wall time is its CPU time.
+minutes in all (`time bash .ci/run`). The table gives one run of each bench at tt from the
+`signoff sim` runs above, made while six to eight simulations shared the cores; a run takes one
+core, so its wall time is its CPU time.
 
-⟪TIMES⟫
+| bench | what it runs | runs in CI | time of one run at tt |
+|---|---|---|---|
+| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 11 | 804 s |
+| read | a read and its complement, 35 ns | 5, and 5 more with the planted replica fault | 138 s |
+| sense | the read path alone, two reads, 19 ns | 40 (8 samples a corner) | 33 s |
+| wake | two sleeps and wakes with a read after each, 85 ns | 5 | 227 s |
+| leak | asleep with the clock running, 205 ns | 1 (at ff, 1.32 V, 105 C) | 196 s at ff |
+| energy | eight reads at 100 MHz, 95 ns | 1 | 286 s |
+| pins | ADDR, DIN, CS, WE and SLEEP moved around the edge, 88.5 ns | 6 (and ss at -40 C) | 118 s |
+| array_read | the core alone, a far cell's read current, 4 ns | 5 | 16 s |
 
-A whole-macro bench simulates 3,567 devices, and every one costs about the same at each Newton
+A whole-macro bench simulates 3,583 devices, and every one costs about the same at each Newton
 iteration, so a block's share of a run follows its device count.
 
 | block | devices | share of a pattern run |

@@ -265,29 +265,31 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 
   These sizes were then taken back. At the crossing of ss transistors with 1.08 V and -40 C they
   let RWL's fall drive RBL to -0.116 V (read bench, extracted core, `make crossings`), below the
-  -0.1 V of the project's own row, where the earlier sizes keep it above; the read slowed by about
+  -0.1 V of the project's own row, where the earlier sizes give -0.096 V; the read slowed by about
   5% at every corner; and two runs at tt (pattern and energy) and the sense run at ss with bcs
   passives stopped at a sense event. The macro therefore keeps the earlier sizes and 2.50 pJ.
 
   Still open: the sequencer (0.70 pJ) and the DOUT loads (about 0.2 pJ) are about 0.9 pJ of the
   total, so the row also needs the sequencer's clocking cut, which is not started.
-- **Runs that stop after a read at -40 C.** The read at sf stopped with "timestep too small" at
-  vdd_macro at 32.49 ns, 2.5 ns after the falling edge that ends its second read (extracted core),
-  as did the pattern at sf, samples 1 and 2 (22.5 and 192.5 ns), and the sense bench at ss,
-  sample 3 (12.41 ns). The step fell to 1e-21 s without Newton's method converging. In every case
-  SAE had just fallen: each SA output that had resolved low rises again towards its bitline, so
-  NSO or NSOB in pw_dout falls within about 0.1 ns while MNF is already off. FT, the source node
-  that MNS and MNR share, then floats with about 1 fF of its own and is kicked below VSS (to
-  -0.16 V at the last step that converged). Adding 1 fF on FT let the read at sf and the sense run
-  at ss, sample 3, finish, as did 5 fF on the SA's TAIL, which slows the SA output's rise. 1e-17 F
-  on every node of the netlist, 1 pF on vdd_macro and `rshunt=1e12` did not; `cshunt=1e-17` let
-  the read at sf finish but not the sense run. ngspice names vdd_macro because its 1 ohm to the
-  supply turns any swing of the macro's total current between iterations into a voltage. Fix: a
-  PMOS capacitor of about 2 fF (0.5/0.3 um) on FT in pw_dout. The read at sf then gives 2.40 ns,
-  as with 1 fF in a scratch copy, against 2.37 ns with reltol=1e-4, which had also passed at 1.75
-  times the cost. The sense run at ss with its 8 samples and the pattern at sf with its 2 samples
-  then finish as well. A tighter charge tolerance (chgtol=1e-16) also carried the sense run past
-  the stop, at 2.5 times the transient's iterations.
+- **Runs that stop at a sense event (open in part).** Runs stopped with "timestep too small" at
+  vdd_macro at a sense event, with the step down to 1e-21 s and Newton's method still not
+  converging: the read at sf at 32.49 ns, 2.5 ns after the falling edge that ends its second read,
+  the pattern at sf, samples 1 and 2 (22.5 and 192.5 ns), and the sense bench at ss, sample 3
+  (12.41 ns), all on the extracted core. In each, SAE had just fallen and pw_dout's FT, the source
+  node that MNS and MNR share, floated with about 1 fF of its own and was kicked below VSS (to
+  -0.16 V) as NSO or NSOB fell. 1 fF more on FT let each run finish; 1e-17 F on every node of the
+  netlist, 1 pF on vdd_macro and `rshunt=1e12` did not, and `cshunt=1e-17` carried the read but not
+  the sense run. ngspice names vdd_macro because its 1 ohm to the supply turns any swing of the
+  macro's total current between iterations into a voltage. Fix: a PMOS capacitor of about 2 fF
+  (0.5/0.3 um) on FT in pw_dout. With it the read at sf gives 2.40 ns (2.37 ns with reltol=1e-4,
+  which also passed, at 1.75 times the cost), and the read at every corner, the sense bench at
+  every corner with its 8 samples, the pattern at sf with its 2 samples and the energy at tt all
+  finish. The stops depend on the step sequence as much as on a node: with the narrower drivers
+  tried for the read energy, the pattern and the energy at tt stopped as the detector tripped, and
+  1 fF added at any one of FT, the SA's TAIL, the row drivers' stack nodes or RBLB carried them
+  past it, as did `cshunt=1e-17` or reltol=5e-4, while abstol=1e-10 and gmin=1e-11 did not. A
+  floating node of about a femtofarad pushed beyond a rail is common to every stop seen; the fault
+  inside the transistor model was not traced, so sizes that shrink such nodes need these runs again.
 - **Ten fixed gmin steps for the operating point.** On the sense bench at ss, ngspice's fixed
   stepping (gminsteps=10) found the operating point in 218 iterations against 613 for its dynamic
   stepping, with the same figures. It failed at ff on 2 of 8 samples, and on the read at ff and the
