@@ -182,14 +182,17 @@ Review of the first cut
        fs, sample 2, spent about 15 minutes in gmin stepping under .ic lines on every output latch.
      - serious
      - Every periphery latch starts from the circuit's own reset (ISO high, WLGO low, RST_N low), and
-       only the cells' storage takes .ic. The order of the default sparse solver's pivots caused the
-       slow runs (KLU now). The stops at a sense event came with pw_dout's FT, a floating node of
-       about 1 fF kicked below VSS as SAE falls; a 2 fF MOS capacitor holds it. Both are in the
-       design failures, with what is still open about the second.
+       no latch of the periphery takes .ic. The read path alone starts without an operating point,
+       so it also sets its supplies and precharged bitlines at t = 0. The order of the default
+       sparse solver's pivots caused the slow runs (KLU now). The stops at a sense event came with
+       pw_dout's FT, a floating node of about 1 fF kicked below VSS as SAE falls; a 2 fF MOS
+       capacitor holds it. Both are in the design failures, with what is still open about the
+       second.
      - pattern and sense at every corner and sample in CI, none cut at its limit
-     - every run that had stopped now finishes: the read at sf (2.40 ns), the sense at ss with its
-       8 samples (232 mV by mean less 3 sigma) and the pattern at sf with its 2 samples (256 of 256
-       bits, strobe margin at least 0.165 ns), extracted core
+     - every run that had stopped now finishes: the read at every corner (2.40 ns at sf), the sense
+       at every corner with its 8 samples (233 mV at ss by mean less 3 sigma) and the pattern at tt
+       and at sf with its 2 samples (256 of 256 bits, strobe margin at least 0.141 ns), extracted
+       core
    * - RV2
      - The replica loop tripped late: RBL reached 0 V before SAE, six gates lay between the
        detector and the word line's fall, and a read swung 0.55 VDD with 383 mV at SAE.
