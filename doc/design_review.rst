@@ -186,8 +186,8 @@ Review of the first cut
        so it also sets its supplies and precharged bitlines at t = 0. The order of the default
        sparse solver's pivots caused the slow runs (KLU now). The stops at a sense event came with
        pw_dout's FT, a floating node of about 1 fF kicked below VSS as SAE falls; a 2 fF MOS
-       capacitor holds it. Both are in the design failures, with what is still open about the
-       second.
+       capacitor holds it, and 1e-17 F on every node (cshunt) carries the pattern runs that still
+       stopped. Both are in the design failures, with what is still open about the second.
      - pattern and sense at every corner and sample in CI, none cut at its limit
      - every run that had stopped now finishes: the read at every corner (2.40 ns at sf), the sense
        at every corner with its 8 samples (233 mV at ss by mean less 3 sigma) and the pattern at tt

@@ -92,7 +92,8 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/
 ## Simulation time
 
 Every simulation runs on one thread with KLU and Gear integration, ngspice's default tolerances and
-a step ceiling of its own. The whole-macro benches start from the periphery's own reset and find
+a step ceiling of its own; the macro benches add 1e-17 F on every node (cshunt) against the runs
+that stopped with "timestep too small" (see the design failures). The whole-macro benches start from the periphery's own reset and find
 their operating point by gmin stepping; the read path alone starts without one, from its supplies,
 precharged bitlines and cells. CI's run on a clean clone took ⟪CIWALL⟫ on 8 cores and ⟪CICPU⟫ CPU
 minutes in all (`time bash .ci/run`). The table gives one run of each bench at tt from the

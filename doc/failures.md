@@ -289,7 +289,12 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   1 fF added at any one of FT, the SA's TAIL, the row drivers' stack nodes or RBLB carried them
   past it, as did `cshunt=1e-17` or reltol=5e-4, while abstol=1e-10 and gmin=1e-11 did not. A
   floating node of about a femtofarad pushed beyond a rail is common to every stop seen; the fault
-  inside the transistor model was not traced, so sizes that shrink such nodes need these runs again.
+  inside the transistor model was not traced. A CI run with the FT capacitor alone then stopped 2 of
+  its 11 pattern runs (ss, sample 1, at 2.86 ns, as the periphery left reset, and tt, sample 1, at
+  326.8 ns), while its 40 sense runs, 5 reads and 5 wakes finished. `cshunt=1e-17` and reltol=5e-4
+  each carried the first of these past its stop, as they had the pattern and energy runs at tt above.
+  Fix: the FT capacitor and `cshunt=1e-17` in the options of every macro bench, which costs no time
+  and moves the read's figures at tt by 0.2% at most; reltol=5e-4 costs about a quarter more time.
 - **Ten fixed gmin steps for the operating point.** On the sense bench at ss, ngspice's fixed
   stepping (gminsteps=10) found the operating point in 218 iterations against 613 for its dynamic
   stepping, with the same figures. It failed at ff on 2 of 8 samples, and on the read at ff and the
