@@ -97,7 +97,7 @@ that stopped with "timestep too small" (see the design failures). The whole-macr
 their operating point by gmin stepping; the read path alone starts without one, from its supplies,
 precharged bitlines and cells. CI's run on a clean clone took 34 minutes on 8 cores and 243 CPU
 minutes in all (`time bash .ci/run`: real 34m0s, user 242m51s, sys 0m32s), against the
-project's 200; the pattern's eleven runs took 160 of them. The table gives one run of each bench at tt from the
+project's 200; the pattern's eleven runs took 159 of them. The table gives one run of each bench at tt from the
 `signoff sim` runs above, made while six to eight simulations shared the cores; a run takes one
 core, so its wall time is its CPU time.
 
