@@ -239,8 +239,8 @@ Review of the first cut
      - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
        by block (device counts in the README).
      - CI's time on a clean clone
-     - 34 minutes and 243 CPU minutes on a clean clone (limit 200), 159 of them in the eleven
-       pattern runs of 12 to 21 minutes; not met, open
+     - 37 minutes and 271 CPU minutes on a clean clone (limit 200; 34 and 243 in an earlier run,
+       159 of them in the eleven pattern runs of 12 to 21 minutes); not met, open
    * - RV8
      - A ratioed detector trips at about 0.74 VDD at sf -40 C and 0.47 VDD at fs 105 C, so no k
        meets both the differential and the swing.

@@ -95,9 +95,10 @@ Every simulation runs on one thread with KLU and Gear integration, ngspice's def
 a step ceiling of its own; the macro benches add 1e-17 F on every node (cshunt) against the runs
 that stopped with "timestep too small" (see the design failures). The whole-macro benches start from the periphery's own reset and find
 their operating point by gmin stepping; the read path alone starts without one, from its supplies,
-precharged bitlines and cells. CI's run on a clean clone took 34 minutes on 8 cores and 243 CPU
-minutes in all (`time bash .ci/run`: real 34m0s, user 242m51s, sys 0m32s), against the
-project's 200; the pattern's eleven runs took 159 of them. The table gives one run of each bench at tt from the
+precharged bitlines and cells. CI's last run on a clean clone took 37 minutes on 8 cores and 271 CPU
+minutes in all (`time bash .ci/run`: real 37m21s, user 270m2s, sys 0m35s), against the
+project's 200; an earlier run of the same benches took 34 minutes and 243 CPU minutes, 159 of
+them in the pattern's eleven runs. The table gives one run of each bench at tt from the
 `signoff sim` runs above, made while six to eight simulations shared the cores; a run takes one
 core, so its wall time is its CPU time.
 
