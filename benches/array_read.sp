@@ -1,7 +1,8 @@
 * Pinwake core read current
 
 * Row 15 lies farthest from the column periphery and columns 14 and 15 from the word-line
-* driver. Cell r15c15 holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14.
+* driver. Cell r15c15 holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14. The seven
+* replica cells on RWL pull RBL at the same time.
 
 * supply with 1 ohm in series, bench cells on their own supply
 vsup vsup 0 {vdd}
@@ -11,16 +12,18 @@ vbench vbench 0 {vdd}
 * word line 15 from a kit buffer, the others low
 vwl wl_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xbwl wl15 wl_src vbench 0 sg13g2_buf_4
+xbrwl rwl wl_src vbench 0 sg13g2_buf_4
 
 * the two far bitlines through their own sources, the rest at the bench supply
 vbl15 bl15 0 {vdd}
 vblb14 blb14 0 {vdd}
+vrbl rbl 0 {vdd}
 
 xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench
 + vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench
 + vbench vbench vbench vbench vbench blb14 bl15 vbench
-+ 0 vbench vbench vdd_core 0 pw_array
++ rwl rbl vbench vdd_core 0 pw_array
 
 * storage of the two far cells
 .ic v(xarray.xr15c15.q)=0 v(xarray.xr15c15.qb)={vdd} v(xarray.xr15c14.q)={vdd} v(xarray.xr15c14.qb)=0
@@ -31,8 +34,8 @@ xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 .control
 set wr_singlescale
 set wr_vecnames
-save v(wl15) i(vbl15) i(vblb14)
+save v(wl15) i(vbl15) i(vblb14) i(vrbl)
 run
-wrdata array_read.dat v(wl15) i(vbl15) i(vblb14)
+wrdata array_read.dat v(wl15) i(vbl15) i(vblb14) i(vrbl)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read current of the core's far cells, from the array_read bench's waveforms."""
+"""Read current of the core's far cells and of its replica column, from the array_read bench."""
 import argparse
 import os
 import sys
@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, load_wrdata, vector  # noqa: E402
 
-SOURCES = {"bl": "i(vbl15)", "blb": "i(vblb14)"}
+SOURCES = {"bl": "i(vbl15)", "blb": "i(vblb14)", "replica": "i(vrbl)"}
+DATA_SIDES = ("bl", "blb")
 WORD_LINE = "v(wl15)"
 SETTLE_S = 0.5e-9  # after the word line reaches 90%, before the current is averaged
 MIN_WINDOW_S = 0.5e-9
@@ -52,8 +53,11 @@ def read_currents(waves):
 
 def figures(run):
     currents = read_currents(load_wrdata(Path(run) / "array_read.dat"))
-    values = {f"i_read_{side}_ua": value for side, value in currents.items()}
-    values["i_read_ua"] = min(currents.values())
+    values = {f"i_read_{side}_ua": currents[side] for side in DATA_SIDES}
+    values["i_read_ua"] = min(values.values())
+    cell_mean = sum(currents[side] for side in DATA_SIDES) / len(DATA_SIDES)
+    values["i_replica_ua"] = currents["replica"]
+    values["replica_ratio"] = currents["replica"] / cell_mean
     return values
 
 
