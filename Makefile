@@ -76,6 +76,13 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 test-seq:
 	python3 -m pytest -q tests/test_verilog2spice.py tests/test_pin_timing.py
 
+# logic bench
+# The testbench and reset test in Icarus, on pw_seq's RTL and netlist beside the timed model
+.PHONY: logic
+
+logic: seq
+	python3 tools/logic_bench.py --out build/logic
+
 # drawn core
 # Magic draws the cells and places the array; k follows the schematic's generator.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
