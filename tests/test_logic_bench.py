@@ -18,14 +18,19 @@ def text(name):
 
 
 def run(bench_mismatches=0, bench_checks=1000, complaints=0, x_outputs=0):
-    """Counts of one view: the logic testbench's and the reset test's."""
+    """Counts of one view: the logic testbench's and the two reset tests'."""
     return ({"checks": bench_checks, "mismatches": bench_mismatches, "complaints": complaints},
-            {"checks": 500, "x_outputs": x_outputs, "complaints": 0})
+            {"checks": 500, "x_outputs": x_outputs, "complaints": 0},
+            {"checks": 500, "x_outputs": 0, "complaints": 0})
 
 
 def results(first, second):
-    return {("pw_logic_tb", "rtl"): first[0], ("pw_reset_tb", "rtl"): first[1],
-            ("pw_logic_tb", "netlist"): second[0], ("pw_reset_tb", "netlist"): second[1]}
+    counts = {}
+    for view, views_counts in (("rtl", first), ("netlist", second)):
+        counts[("pw_logic_tb", view, "")] = views_counts[0]
+        counts[("pw_reset_tb", view, "clock_low")] = views_counts[1]
+        counts[("pw_reset_tb", view, "clock_high")] = views_counts[2]
+    return counts
 
 
 # Known logs
@@ -117,7 +122,7 @@ def test_model_complaint_counts_as_a_mismatch():
 
 def test_figures_without_every_run_fail():
     partial = results(run(), run())
-    del partial[("pw_reset_tb", "netlist")]
+    del partial[("pw_reset_tb", "netlist", "clock_high")]
     with pytest.raises(LogicBenchError, match="no result"):
         figures(partial)
 

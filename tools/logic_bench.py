@@ -15,6 +15,10 @@ BENCHES = {
     "pw_logic_tb": ("benches/logic/pw_logic_tb.sv", ("checks", "mismatches"), "MISMATCH "),
     "pw_reset_tb": ("benches/logic/pw_reset_tb.sv", ("checks", "x_outputs"), "UNKNOWN "),
 }
+# Each run: testbench, view of pw_seq, and the reset test's clock level at power-up
+RUNS = [(bench, view, start) for view in VIEWS
+        for bench, start in (("pw_logic_tb", ""), ("pw_reset_tb", "clock_low"),
+                             ("pw_reset_tb", "clock_high"))]
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 TIMEOUT_S = 300
 
@@ -82,16 +86,15 @@ def read_log(path, bench):
 
 
 def figures(results):
-    """The bench's figures from the counts of every run, keyed by (bench, view).
+    """The bench's figures from the counts of every run in RUNS.
 
     A complaint of the model at its pins counts as a mismatch, because the stimulus broke the
     timing that the model assumes."""
-    needed = {(bench, view) for bench in BENCHES for view in VIEWS}
-    missing = sorted(needed - set(results))
+    missing = [run for run in RUNS if run not in results]
     if missing:
         raise LogicBenchError(f"no result for {missing}")
-    bench_runs = [results[("pw_logic_tb", view)] for view in VIEWS]
-    reset_runs = [results[("pw_reset_tb", view)] for view in VIEWS]
+    bench_runs = [results[run] for run in RUNS if run[0] == "pw_logic_tb"]
+    reset_runs = [results[run] for run in RUNS if run[0] == "pw_reset_tb"]
     return {
         "mismatches": sum(run["mismatches"] + run["complaints"] for run in bench_runs)
         + sum(run["complaints"] for run in reset_runs),
@@ -129,26 +132,28 @@ def run_tool(command, log_path):
     return result
 
 
-def simulate(bench, view, out, cells):
+def simulate(bench, view, start, out, cells):
     """Compile and run one testbench on one view of pw_seq, and return its counts."""
     source = BENCHES[bench][0]
     files = [source, VIEWS[view], MODEL]
     for path in files:
         if not (ROOT / path).is_file():
             raise LogicBenchError(f"{path} is missing (make seq writes the netlist)")
-    image = out / f"{bench}.{view}.vvp"
+    name = ".".join(part for part in (bench, view, start) if part)
+    image = out / f"{name}.vvp"
 
     # Compile; the only diagnostics allowed are the kit's specify notes
     compiled = run_tool(["iverilog", "-g2012", "-s", bench, "-o", str(image), *files, *cells],
-                        out / f"{bench}.{view}.compile.log")
+                        out / f"{name}.compile.log")
     notes = [line for line in (compiled.stdout + compiled.stderr).splitlines()
              if line.strip() and KNOWN_COMPILE_NOTE not in line]
     if notes:
         raise LogicBenchError(f"iverilog on {bench} ({view}): {notes[0]}")
 
     # Run and count
-    log = out / f"{bench}.{view}.log"
-    run_tool(["vvp", "-n", str(image), f"+view={view}"], log)
+    log = out / f"{name}.log"
+    plusargs = [f"+view={view}"] + ([f"+{start}"] if start else [])
+    run_tool(["vvp", "-n", str(image), *plusargs], log)
     return read_log(log, bench)
 
 
@@ -165,15 +170,16 @@ def main(argv=None):
     try:
         cells = cell_models()
         results = {}
-        for bench in BENCHES:
-            for view in VIEWS:
-                started = time.monotonic()
-                counts = simulate(bench, view, out, cells)
-                results[(bench, view)] = counts
-                summary = ", ".join(f"{counts[name]} {name}" for name in BENCHES[bench][1])
-                print(f"logic: {bench} on the {view} of pw_seq: {summary}, "
-                      f"{counts['complaints']} complaints of the model "
-                      f"({time.monotonic() - started:.1f} s)", file=sys.stderr)
+        for run in RUNS:
+            bench, view, start = run
+            started = time.monotonic()
+            counts = simulate(bench, view, start, out, cells)
+            results[run] = counts
+            summary = ", ".join(f"{counts[name]} {name}" for name in BENCHES[bench][1])
+            condition = f", {start.replace('_', ' ')} at power-up" if start else ""
+            print(f"logic: {bench} on the {view} of pw_seq{condition}: {summary}, "
+                  f"{counts['complaints']} complaints of the model "
+                  f"({time.monotonic() - started:.1f} s)", file=sys.stderr)
         totals = figures(results)
     except LogicBenchError as error:
         print(f"logic: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ module pw_reset_tb;
   localparam real PERIOD = 10.0;
 
   // Pins, every input at a defined level from time 0
-  logic        CLK = 1'b0;
+  logic        CLK;
   logic        RST_N = 1'b1;
   logic        CS = 1'b0;
   logic        WE = 1'b0;
@@ -58,8 +58,12 @@ module pw_reset_tb;
   logic [OUTPUTS-1:0] seen_unknown = '0;
   string  scenario = "";
   string  view = "rtl";
+  string  power_up = "CLK low";
 
-  initial void'($value$plusargs("view=%s", view));
+  initial begin
+    void'($value$plusargs("view=%s", view));
+    if ($test$plusargs("clock_high")) power_up = "CLK high";
+  end
 
   // Sample every output bit between clock edges
   // An output counts once in each scenario, at the first sample where it is X or Z.
@@ -89,11 +93,13 @@ module pw_reset_tb;
     $display("pw_reset_tb: %s", name);
   endtask
 
-  // Clock, stopped low until the first reset has been asserted
+  // Clock, held at its power-up level until the first reset has been asserted
   logic clock_on = 1'b0;
-  always begin
+  initial begin
+    CLK = $test$plusargs("clock_high");
     wait (clock_on);
-    #(PERIOD / 2) CLK = ~CLK;
+    CLK = 1'b0;
+    forever #(PERIOD / 2) CLK = ~CLK;
   end
 
   // Wait until an absolute time; rising clock edges fall at 15, 25, 35 ns and so on
@@ -102,10 +108,10 @@ module pw_reset_tb;
   endtask
 
   initial begin
-    // Power-up with the clock low, reset, then the clock starts within the reset
+    // Power-up with the clock held, reset, then the clock starts within the reset
     at_time(2);
     RST_N = 1'b0;
-    watch("reset from power-up");
+    watch({"reset from power-up with ", power_up});
     at_time(10);
     clock_on = 1'b1;
 
