@@ -87,7 +87,8 @@ module pw_logic_tb;
     check("pw_seq", "WLGO", high && taken, WLGO);
     check("pw_seq", "WE_P", high && taken && taken_write, WE_P);
     check("pw_seq", "RD", taken && !taken_write, RD);
-    check("pw_seq", "PRE_N", high && clocked, PRE_N);
+    // Precharge may be held or clocked while RST_N is low, so only its low phase is checked then
+    if (!high || RST_N) check("pw_seq", "PRE_N", high && clocked, PRE_N);
     if (taken) check("pw_seq", "A_Q", addr_ref, A_Q);
     if (high && taken && taken_write) check("pw_seq", "D_Q", din_ref, D_Q);
     check("pw_seq", "READY", ready_ref, READY);
