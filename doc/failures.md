@@ -170,6 +170,20 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
 
+## Logic bench and reset test
+
+- **A sample inside the model's READY delay.** The first run of the logic bench gave one mismatch:
+  the random traffic pulled RST_N low 0.3 ns before a sample, and the model's READY follows its
+  state 0.3 ns late (T_CLK_READY), so the sample saw the old level. Fix: the stimulus keeps every
+  change of an input at least 0.5 ns from a sample (`make logic`, RTL and netlist, 0 mismatches).
+- **PRE_N unknown in reset while CLK is held high (open).** With CLK high from power-up and RST_N
+  asserted, PRE_N of pw_seq stays unknown until CLK first goes low, in the RTL and in the netlist,
+  because the latch of the kit's clock gate has no reset and closes while CLK is high. WLGO and
+  WE_P stay low, since the access flop is reset. The reset test counts 2 unknown outputs
+  (`make logic`). A fix in pw_seq, PRE_N's NOR2 replaced by an AOI22 that takes RST_N in both
+  pairs and so holds precharge on in reset, gave 0 unknown outputs and 0 mismatches in a copy. It
+  moves PRE_N's timing, so the pins and pattern benches must run again with it.
+
 ## Drawn core
 
 - **Poly notch between the pull-down and pull-up gates.** MN1's gate (L = 0.13 um) and MP1's
