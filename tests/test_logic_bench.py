@@ -36,7 +36,7 @@ def results(first, second):
 # Known logs
 def test_clean_log():
     counts = parse_log(text("bench_clean.log"), "pw_logic_tb")
-    assert counts == {"checks": 30289, "mismatches": 0, "complaints": 0}
+    assert counts == {"checks": 30251, "mismatches": 0, "complaints": 0}
 
 
 def test_log_with_mismatches_and_a_model_complaint():
@@ -76,9 +76,9 @@ def test_empty_log_fails():
 @pytest.mark.parametrize("garbled", ["pw_logic_tb: checks = 30x89",
                                      "pw_logic_tb: checks = -3",
                                      "pw_logic_tb: checks = ",
-                                     "pw_logic_tb: checked = 30289"])
+                                     "pw_logic_tb: checked = 30251"])
 def test_garbled_count_fails(garbled):
-    log = text("bench_clean.log").replace("pw_logic_tb: checks = 30289", garbled)
+    log = text("bench_clean.log").replace("pw_logic_tb: checks = 30251", garbled)
     with pytest.raises(LogicBenchError, match="not a count"):
         parse_log(log, "pw_logic_tb")
 
