@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Plot one read of the read bench for the datasheet: clock, word line, replica bitline,
-sense enable, one column's bitlines and its output.
+"""Datasheet plots from signoff sim runs
 
-    python3 tools/plot_read.py RUN_FOLDER OUT.png [--title TEXT]
+    python3 tools/plot_read.py read RUN_TT RUN_SS OUT.png
+    python3 tools/plot_read.py corners SIM_SPEC_DIR BENCH FIGURE OUT.png --label TEXT
+    python3 tools/plot_read.py energy RUN_FOLDER OUT.png
 """
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,31 +19,108 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+CORNER_NAMES = {"tt": "tt 1.20 V 27 C", "ss": "ss 1.08 V 105 C", "ff": "ff 1.32 V -40 C",
+                "sf": "sf 1.08 V -40 C", "fs": "fs 1.32 V 105 C"}
+READ_EDGE_NS = 25.0
+READ_TRACES = [("v(clk)", "CLK"), ("v(wl6)", "WL6"), ("v(rbl)", "RBL"), ("v(xmacro.sae)", "SAE"),
+               ("v(bl0)", "BL0"), ("v(blb0)", "BLB0"), ("v(dout0)", "DOUT0")]
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run")
-    parser.add_argument("out")
-    parser.add_argument("--title", default="Read of word 6 after word 9, tt 1.20 V 27 C (schematic)")
-    args = parser.parse_args(argv)
-    waves = measure.load_wrdata(Path(args.run) / "read.dat")
-    time = waves["time"] * 1e9
-    window = (time >= 24.5) & (time <= 29.0)
-    traces = [
-        ("v(clk)", "CLK"), ("v(xmacro.wl6)", "WL6"), ("v(xmacro.rbl)", "RBL"),
-        ("v(xmacro.sae)", "SAE"), ("v(xmacro.bl0)", "BL0"), ("v(xmacro.blb0)", "BLB0"), ("v(dout0)", "DOUT0"),
-    ]
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
-    for name, label in traces:
-        axis.plot(time[window] - 25.0, waves[name][window], label=label, linewidth=1.2)
-    axis.set_xlabel("time from the clock edge (ns)")
-    axis.set_ylabel("V")
-    axis.set_title(args.title, fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=4, loc="lower left")
+
+def figures_of(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def plot_read(args):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100, sharey=True)
+    for axis, run, corner in zip(axes, (args.run_tt, args.run_ss), ("tt", "ss")):
+        waves = measure.load_wrdata(Path(run) / "read.dat")
+        time = waves["time"] * 1e9 - READ_EDGE_NS
+        window = (time >= -0.5) & (time <= 4.0)
+        for name, label in READ_TRACES:
+            axis.plot(time[window], waves[name][window], label=label, linewidth=1.1)
+        axis.set_title(f"{CORNER_NAMES[corner]} (extracted core)", fontsize=9)
+        axis.set_xlabel("time from the clock edge (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7, ncol=2, loc="lower left")
+    figure.suptitle("Read of word 6 after word 9, read bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"plot_read: wrote {args.out}")
+
+
+def plot_corners(args):
+    root = Path(args.spec) / args.bench
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        logs = sorted((root / corner).glob("**/post.log"))
+        if not logs:
+            raise SystemExit(f"plot_read: no runs of {args.bench} at {corner} under {root}")
+        values = [figures_of(log)[args.figure] for log in logs]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else 0.0
+        axis.scatter([index] * len(values), values, s=10, color="tab:blue", alpha=0.6)
+        axis.bar(index, mean - 3 * sigma, width=0.5, color="tab:orange", alpha=0.5)
+        print(f"plot_read: {corner} {len(values)} runs, mean {mean:.1f}, less 3 sigma {mean - 3 * sigma:.1f}")
+    if args.limit is not None:
+        axis.axhline(args.limit, color="tab:red", linewidth=1, label=f"limit {args.limit:g}")
+        axis.legend(fontsize=7)
+    axis.set_xticks(range(len(CORNERS)), [CORNER_NAMES[c] for c in CORNERS], fontsize=7)
+    axis.set_ylabel(args.label)
+    axis.set_ylim(bottom=0)
+    axis.grid(axis="y", alpha=0.3)
+    axis.set_title(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.out)
+    print(f"plot_read: wrote {args.out}")
+
+
+def plot_energy(args):
+    values = figures_of(Path(args.run) / "post.log")
+    parts = [("VDD: array, replica column, sequencer", values["e_read_vdd_pj"]),
+             ("VDDP: decoder, timing, column periphery", values["e_read_vddp_pj"])]
+    figure, axis = plt.subplots(figsize=(6, 2.2), dpi=100)
+    left = 0.0
+    for label, energy in parts:
+        axis.barh(0, energy, left=left, label=f"{label}, {energy:.2f} pJ")
+        left += energy
+    axis.axvline(2.0, color="tab:red", linewidth=1, label="limit 2.0 pJ")
+    axis.set_yticks([])
+    axis.set_xlabel("energy a read (pJ)")
+    axis.set_title("Read energy by supply, tt 1.20 V 27 C, 100 MHz (energy bench, extracted core)", fontsize=8)
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0, -0.45), ncol=1, frameon=False)
+    figure.tight_layout()
+    figure.savefig(args.out, bbox_inches="tight")
+    print(f"plot_read: wrote {args.out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from signoff sim runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+    read = commands.add_parser("read")
+    read.add_argument("run_tt")
+    read.add_argument("run_ss")
+    read.add_argument("out")
+    corners = commands.add_parser("corners")
+    corners.add_argument("spec")
+    corners.add_argument("bench")
+    corners.add_argument("figure")
+    corners.add_argument("out")
+    corners.add_argument("--label", required=True)
+    corners.add_argument("--title", default="")
+    corners.add_argument("--limit", type=float)
+    energy = commands.add_parser("energy")
+    energy.add_argument("run")
+    energy.add_argument("out")
+    args = parser.parse_args(argv)
+    {"read": plot_read, "corners": plot_corners, "energy": plot_energy}[args.command](args)
     return 0
 
 
