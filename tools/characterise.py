@@ -269,7 +269,7 @@ def characterise(folder, header, netlist):
 
     # Sequencer: clock pin to WLGO at the read's edge, to READY at the idle edge
     edge = read_cycle["edge_ns"]
-    (folder / "stimulus.spice").write_text(
+    (folder / "seq_stimulus.spice").write_text(
         stimulus.macro_sources(sequence) + f".param tstop={edge + SEQ_AFTER:.3f}n\n")
     din = " ".join(f"din{i}" for i in range(BITS))
     d_q = " ".join(f"d_q{i}" for i in range(BITS))
@@ -286,7 +286,7 @@ def characterise(folder, header, netlist):
     # Read path: header on from asleep, then WLGO to SAE and SAE to the last DOUT
     saves = ["v(vsup)", "v(hdr_n_in)", "v(vddp)", "v(wlgo)", "v(sae)", f"v(wl{ROW})"]
     saves += [f"v(dout{i})" for i in range(BITS)]
-    (folder / "stimulus.spice").write_text(path_sources())
+    (folder / "path_stimulus.spice").write_text(path_sources())
     path = run_ngspice(folder, "path", fill((DECKS / "path.sp").read_text(), {
         **values, "COLUMNS": columns_path(), "SAVES": " ".join(saves)}))
     t = measure.vector(path, "time")
@@ -325,7 +325,7 @@ def characterise(folder, header, netlist):
 
     # Whole macro on the extracted core, one read
     saves = ["v(vsup)", "v(clk)", "v(xmacro.wlgo)", "v(xmacro.sae)"] + [f"v(dout{i})" for i in range(BITS)]
-    (folder / "stimulus.spice").write_text(
+    (folder / "read_stimulus.spice").write_text(
         stimulus.macro_sources(sequence) + f".param tstop={edge + READ_AFTER:.3f}n\n")
     read = run_ngspice(folder, "read", fill((DECKS / "read.sp").read_text(), {**values, "SAVES": " ".join(saves)}))
     t = measure.vector(read, "time")

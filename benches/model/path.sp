@@ -4,7 +4,7 @@
 .include @NETLIST@
 .include @ROOT@/macro/pw_colio.spice
 .include @ROOT@/macro/pw_decoder.spice
-.include stimulus.spice
+.include path_stimulus.spice
 .include array_ic.spice
 
 * supplies: the macro's VDD and the header's source each through 1 ohm

@@ -6,7 +6,7 @@
 .include @ROOT@/macro/pw_decoder.spice
 .include @ROOT@/macro/pinwake.spice
 .include @ROOT@/benches/fixture.spice
-.include stimulus.spice
+.include read_stimulus.spice
 .include array_ic.spice
 
 .option noopiter

@@ -3,7 +3,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/macro/pw_decoder.spice
-.include stimulus.spice
+.include seq_stimulus.spice
 
 * supplies: the macro's VDD through 1 ohm, the bench's cells on their own
 vsup vsup 0 {vdd}
