@@ -3,13 +3,13 @@
 `timescale 1ns / 1ps
 
 module pinwake #(
-    parameter real T_CLK_WLGO  = 0.95,  // CLK pin to WLGO at pw_rtim
-    parameter real T_WLGO_SAE  = 0.55,  // WLGO through the word line and replica loop to SAE
-    parameter real T_SAE_DOUT  = 0.40,  // SAE to the slowest DOUT at 50%
-    parameter real T_SETUP     = 0.30,
-    parameter real T_HOLD      = 0.15,
-    parameter real T_CLK_READY = 0.30,  // CLK pin to READY
-    parameter real T_WAKE      = 4.00   // SLEEP low to VDDP settled
+    parameter real T_CLK_WLGO  = 0.777,  // CLK pin to WLGO at pw_rtim
+    parameter real T_WLGO_SAE  = 0.915,  // WLGO through the word line and replica loop to SAE
+    parameter real T_SAE_DOUT  = 0.238,  // SAE to the slowest DOUT at 50%
+    parameter real T_SETUP     = 0.300,
+    parameter real T_HOLD      = 0.150,
+    parameter real T_CLK_READY = 0.472,  // CLK pin to READY
+    parameter real T_WAKE      = 0.583   // header on to VDDP within 5% of VDD
 ) (
     input  logic        CLK,
     input  logic        RST_N,

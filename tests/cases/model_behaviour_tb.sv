@@ -5,7 +5,7 @@
 module model_behaviour_tb;
 
   localparam real PERIOD = 10.0;
-  localparam real T_ACCESS = 0.95 + 0.55 + 0.40;
+  localparam real T_ACCESS = 0.777 + 0.915 + 0.238;
 
   logic        CLK = 0, RST_N = 0, CS = 0, WE = 0, SLEEP = 0;
   logic [3:0]  ADDR = 0;
