@@ -75,6 +75,57 @@ sleep current is taken at ff, 1.32 V and 105 C. The read energy is the average o
 varied words at 100 MHz and tt, from both supplies: VDD feeds the array and the sequencer, VDDP the
 periphery behind the header.
 
+## Timed model
+
+model/pinwake.sv is a timed SystemVerilog model of the macro's pins for the chip's logic simulation.
+You instantiate it as `pinwake` with the pins above (no supplies) and, for a corner other than tt,
+its delays from the table below. It follows the sequencer cycle for cycle: an access is taken at a
+rising edge only with CS high, READY high before the edge and SLEEP low; READY falls after an edge
+that sees SLEEP, the clock stops one edge later, and READY rises after the first edge that sees
+SLEEP low, so the first access is taken at the edge after the wake edge. RST_N low acts like a wake.
+A read drives DOUT to X at its edge and to the word T_CLK_WLGO + T_WLGO_SAE + T_SAE_DOUT after it.
+DOUT holds through writes and idle cycles, and is 0 from the falling edge after a sleep edge, in
+reset, and after a wake until the first read.
+
+At every edge the macro takes, the model checks setup and hold of CS, WE and SLEEP, of ADDR for an
+access and of DIN for a write. A violation prints the pin and the time, and puts X on DOUT for a
+read or into the word for a write. An access taken less than T_WAKE after the header turns on is
+treated the same way. Icarus Verilog 13 compiles the model with `iverilog -g2012 -Wall` and no
+warning.
+
+| parameter (ns) | meaning | default |
+|---|---|---|
+| T_CLK_WLGO | clock pin to WLGO at pw_rtim | 0.777 |
+| T_WLGO_SAE | WLGO through the word line and the replica loop to SAE | 0.915 |
+| T_SAE_DOUT | SAE to the slowest DOUT at 50%, 10 fF and a kit inverter | 0.238 |
+| T_SETUP, T_HOLD | setup and hold of every input at the clock pin | 0.300, 0.150 |
+| T_CLK_READY | clock pin to READY | 0.472 |
+| T_WAKE | header on to VDDP within 5% of VDD | 0.583 |
+
+The defaults are the tt figures. The model bench (`signoff sim signoff/pinwake.toml model --corner
+CORNER --samples 0`) gives the delays at each corner from three ngspice decks: the sequencer with
+its decoder, pw_rtim, precharge and write-driver loads (schematic); the read path with the header,
+the extracted core, decoder, pw_rtim and all 16 columns with their output loads, from a discharged
+VDDP; and the whole macro reading one word on the extracted core. It writes the delays into the
+model, times the model's read in Icarus, and compares it with the whole macro's read. T_SETUP and
+T_HOLD are the guaranteed limits above, not a corner's figure. Every figure in the next table is
+from one such run at its corner on this tree (schematic periphery, extracted core; the model's
+access from Icarus).
+
+| figure (ns) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| T_CLK_WLGO | 0.777 | 1.255 | 0.516 | 0.995 | 0.670 |
+| T_WLGO_SAE | 0.915 | 1.480 | 0.601 | 1.101 | 0.849 |
+| T_SAE_DOUT | 0.238 | 0.386 | 0.155 | 0.298 | 0.211 |
+| T_CLK_READY | 0.472 | 0.741 | 0.311 | 0.581 | 0.424 |
+| T_WAKE | 0.583 | 0.855 | 0.405 | 0.775 | 0.508 |
+| read access of the model | 1.930 | 3.121 | 1.273 | 2.394 | 1.730 |
+| read access of the whole macro, extracted core | 1.935 | 3.131 | 1.276 | 2.407 | 1.730 |
+| model error (%, at most 10) | 0.28 | 0.31 | 0.21 | 0.56 | 0.02 |
+
+The whole macro's read here is one word read after reset, so only the outputs that rise are
+timed; the read bench times both directions and gives the same figures within 0.01 ns.
+
 ## Area
 
 The drawn core, 16 x 16 cells and the replica column with their ties, measures 2,149 um2 over its

@@ -299,3 +299,20 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   stepping (gminsteps=10) found the operating point in 218 iterations against 613 for its dynamic
   stepping, with the same figures. It failed at ff on 2 of 8 samples, and on the read at ff and the
   wake at sf, so every bench keeps the dynamic stepping.
+
+## Timed model
+
+- **Reset missed at the start of a simulation.** The model's state took RST_N on its falling edge,
+  so a reset that was already low at time 0 was never seen: READY and the sleep state stayed
+  unknown and every access was refused. Fix: the model holds its reset as a level, and its VDDP
+  supervision follows the header's state the same way.
+- **Unknown controls reported at every access.** In Icarus Verilog 13, `$isunknown` on a
+  concatenation of single-bit variables returns 1 when any bit is 1 (`$isunknown({0, 0, 1})` gives
+  1), so the model flagged CS, SLEEP or READY as unknown at every access. Fix: the model tests for
+  unknown bits by comparing the reduction XOR with x.
+- **Wake time taken from a start-up glitch (model bench).** The path deck starts with `uic`, so the
+  kit buffers that drive HDR_N begin with their inner nodes at 0 V and turned the header on at
+  once: VDDP was at 1.07 V 0.4 ns into the run, and the wake time came from a glitch on HDR_N's
+  buffer (0.97, then 1.70 ns at tt). Fix: a bench clamp holds VDDP at 0 V until just before the
+  header turns on, HDR_N's fall is taken only after the clamp lets go, and the bench fails if
+  VDDP is above 0.1 VDD as the header turns on.
