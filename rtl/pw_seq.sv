@@ -19,9 +19,9 @@ module pw_seq (
     output logic        READY
 );
 
-  logic gclk, gclk_en, gclk_dly, dly_1, dly_2, pre_i;
+  logic gclk, gclk_gated, gclk_en, gclk_dly, dly_1, dly_2, pre_i;
   logic ready_q, asleep_q, acc_q, we_q, iso_q;
-  logic hdr_n_i, acc, wr, cs_dly, we_dly, sleep_dly, gclk_n, we_l;
+  logic hdr_n_i, sleep_buf, awake, asleep_d, acc, wr, cs_dly, we_dly, sleep_dly, gclk_n, we_l;
   logic write_edge_n, write_hold_n, d_close;
   logic we_p_i;
   logic [15:0] din_dly;
@@ -32,7 +32,12 @@ module pw_seq (
   // straight from the pin, because the gate's own latch closes at the pin's edge.
   assign hdr_n_i = asleep_q & SLEEP;
   sg13g2_nand2_1 u_en (.Y(gclk_en), .A(SLEEP), .B(asleep_q));
-  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(CLK), .GATE(gclk_en));
+  sg13g2_lgcp_1 u_cg (.GCLK(gclk_gated), .CLK(CLK), .GATE(gclk_en));
+
+  // Gated clock driver
+  // The kit's only clock gate is a _1, which gave the routed gclk a 0.36 ns slew at the slow
+  // corner and pushed the pins' hold past 0.15 ns. A buf_4 behind it drives the 15 loads.
+  sg13g2_buf_4 u_gclk_buf (.X(gclk), .A(gclk_gated));
 
   // Control inputs to the flops
   // Each passes a delay cell that moves the clock gate's insertion from hold into setup.
@@ -41,8 +46,13 @@ module pw_seq (
   sg13g2_dlygate4sd1_1 u_dly_sleep (.X(sleep_dly), .A(SLEEP));
 
   // Sleep state and access
-  // An access is decided from CS, SLEEP and READY as it was before the edge.
-  assign acc = cs_dly & ready_q & ~sleep_dly;
+  // An access is decided from CS, SLEEP and READY as it was before the edge. SLEEP reaches
+  // the access and asleep flops through a buffer and one inverter instead of its delay cell,
+  // because the delay cell and two gates behind it missed the pin's setup at the slow corner.
+  sg13g2_buf_1  u_sleep_buf (.X(sleep_buf), .A(SLEEP));
+  sg13g2_inv_1  u_awake     (.Y(awake), .A(sleep_buf));
+  sg13g2_and3_1 u_acc       (.X(acc), .A(awake), .B(ready_q), .C(cs_dly));
+  sg13g2_nor2_1 u_asleep    (.Y(asleep_d), .A(awake), .B(ready_q));
   always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       ready_q  <= 1'b0;
@@ -51,7 +61,7 @@ module pw_seq (
       we_q     <= 1'b0;
     end else begin
       ready_q  <= ~sleep_dly;
-      asleep_q <= sleep_dly & ~ready_q;
+      asleep_q <= asleep_d;
       acc_q    <= acc;
       we_q     <= we_dly;
     end
@@ -81,7 +91,8 @@ module pw_seq (
   sg13g2_dlygate4sd1_1 u_dly1 (.X(dly_2),    .A(dly_1));
   sg13g2_dlygate4sd1_1 u_dly2 (.X(gclk_dly), .A(dly_2));
 
-  assign we_p_i = gclk & gclk_dly & wr;
+  // Write pulse, a kit cell so that its zero-cycle timing can be named
+  sg13g2_and3_1 u_wep (.X(we_p_i), .A(gclk), .B(gclk_dly), .C(wr));
 
   // WLGO only for an access, because idle edges open the window too
   sg13g2_and3_2 u_wlgo (.X(WLGO), .A(gclk), .B(gclk_dly), .C(acc_q));
@@ -89,11 +100,13 @@ module pw_seq (
   // Write data latches
   // They close at the edge of a write and open again when the delayed clock falls, after the
   // write drivers are off; on reads they stay open, which saves their clock energy. we_l holds
-  // WE through the high phase so that the closing gate cannot glitch, and the NAND2_2 gives the
+  // WE through the high phase so that the closing gate cannot glitch. Its latch takes gclk
+  // itself, not gclk_n, so that it closes with the edge that u_w_edge sees and WE needs no
+  // more hold than the flops. The NAND2_2 gives the
   // closing edge the drive of one strong stage. Each DIN passes a delay cell first, which moves
   // the latch's close from hold into setup at the pins. The data need no reset; the latches'
   // reset pin takes RST_N because a kit tie cell there slowed the pattern bench tenfold.
-  sg13g2_dlhq_1  u_we_lat  (.Q(we_l), .D(we_dly), .GATE(gclk_n));
+  sg13g2_dllrq_1 u_we_lat  (.Q(we_l), .D(we_dly), .GATE_N(gclk), .RESET_B(RST_N));
   sg13g2_nand2_1 u_w_edge  (.Y(write_edge_n), .A(gclk), .B(we_l));
   sg13g2_nand2_1 u_w_hold  (.Y(write_hold_n), .A(gclk_dly), .B(wr));
   sg13g2_nand2_2 u_d_close (.Y(d_close), .A(write_edge_n), .B(write_hold_n));
