@@ -2,7 +2,7 @@
 """Write a SPICE subcircuit from a gate-level Verilog netlist of kit standard cells.
 
     verilog2spice.py NETLIST.v CELLS.spice [-o OUT.spice] [--top NAME] [--ports "P1 P2 ..."]
-                     [--supply VDD --supply VSS]
+                     [--supply VDD --supply VSS] [--spef WIRES.spef] [--drop-empty]
 
 NETLIST.v is what `write_verilog -noattr -noexpr` of Yosys writes: one module of named-pin cell
 instances, wire and port declarations, and plain `assign` aliases. CELLS.spice holds the cells'
@@ -13,6 +13,10 @@ SPICE order, which differs from the Liberty and Verilog order. Supply pins (VDD 
 Bus bits become NAME<index> (ADDR[0] -> ADDR0). The subcircuit's ports are the module's ports in
 header order, buses from their lowest index up, then the supplies; --ports gives another order,
 which must name exactly the same ports.
+
+A routed netlist takes two more options. --spef lumps each net's total capacitance from a
+SPEF file (OpenROAD's extraction) into one capacitor to the last supply (VSS). --drop-empty
+leaves out instances of cells whose .subckt holds no device, such as fill cells.
 
 It stops with a non-zero exit and a message naming the line on anything it cannot parse, an
 unknown cell, an unknown pin, a pin left open or tied to a constant (map constants to tie cells
@@ -38,7 +42,13 @@ TOKEN = re.compile(
 
 def read_cells(path):
     """Pin lists of every .subckt in a SPICE file, continuation lines joined."""
-    cells = {}
+    return read_library(path)[0]
+
+
+def read_library(path):
+    """Pin lists of every .subckt in a SPICE file, and the names of those with no device."""
+    cells, empty = {}, set()
+    current = None
     lines = []
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -47,14 +57,70 @@ def read_cells(path):
             lines.append(raw)
     for line in lines:
         words = line.split()
-        if words and words[0].lower() == ".subckt":
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt line without a name")
             pins = [w for w in words[2:] if "=" not in w]
             cells[words[1]] = pins
+            current = words[1]
+            empty.add(current)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            empty.discard(current)
     if not cells:
         raise NetlistError(f"{path}: no .subckt lines")
-    return cells
+    return cells, empty
+
+
+UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
+
+
+def read_spef(text, source="spef"):
+    """Total capacitance of each net in a SPEF file, in farads, by its unescaped name."""
+    scale = None
+    names = {}
+    caps = {}
+    section = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("//")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in UNITS:
+                raise NetlistError(f"{source} line {number}: cannot read {line!r}")
+            scale = float(words[1]) * UNITS[words[2].upper()]
+        elif words[0] == "*NAME_MAP":
+            section = "map"
+        elif words[0] == "*D_NET":
+            section = None
+            if len(words) != 3:
+                raise NetlistError(f"{source} line {number}: cannot read {line!r}")
+            name = names.get(words[1], words[1]) if words[1].startswith("*") else words[1]
+            if words[1].startswith("*") and words[1] not in names:
+                raise NetlistError(f"{source} line {number}: {words[1]} is not in the name map")
+            if scale is None:
+                raise NetlistError(f"{source} line {number}: *D_NET before *C_UNIT")
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise NetlistError(f"{source} line {number}: capacitance {words[2]!r} is not a number")
+            caps[name.replace("\\", "")] = value * scale
+        elif words[0].startswith("*") and words[0][1:].isdigit() and section == "map":
+            if len(words) != 2:
+                raise NetlistError(f"{source} line {number}: cannot read {line!r}")
+            names[words[0]] = words[1]
+        elif words[0].startswith("*") and not words[0][1:].isdigit():
+            section = None
+    if scale is None:
+        raise NetlistError(f"{source}: no *C_UNIT line")
+    if not caps:
+        raise NetlistError(f"{source}: no *D_NET")
+    return caps
 
 
 def strip_comments(text):
@@ -293,7 +359,8 @@ def port_bits(name, decl):
     return [(f"{name}[{i}]", f"{name}{i}") for i in range(min(high, low), max(high, low) + 1)]
 
 
-def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VSS"), source="netlist"):
+def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VSS"), source="netlist",
+            wire_caps=None, drop=()):
     parser = Parser(tokenize(strip_comments(verilog_text)))
     modules = []
     while parser.peek()[0] != "eof":
@@ -342,9 +409,13 @@ def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VS
 
     used = {}
     lines = []
+    dropped = 0
     for cell, inst, pins, line in instances:
         if cell not in cells:
             raise NetlistError(f"line {line}: instance {inst}: unknown cell {cell}")
+        if cell in drop:
+            dropped += 1
+            continue
         spice_pins = cells[cell]
         for pin in pins:
             if pin not in spice_pins or pin in supplies:
@@ -397,6 +468,25 @@ def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VS
         inst_names.add(inst_name)
         nodes = [names[n] if n not in supplies else n for n in row]
         out.append(wrap(f"{inst_name} " + " ".join(nodes) + f" {cell}"))
+    # Lump each net's wire capacitance to ground
+    if wire_caps is not None:
+        ground = supplies[-1]
+        by_net = {}
+        for net, farads in wire_caps.items():
+            if net in supplies:
+                continue
+            if not declared_bit(nets, net):
+                raise NetlistError(f"wire capacitance for {net}, which the netlist does not have")
+            root = nets.find(net)
+            if root not in names:
+                continue
+            by_net[names[root]] = by_net.get(names[root], 0.0) + farads
+        out.append(f"* wire capacitance of each net, lumped to {ground}")
+        for index, (node, farads) in enumerate(by_net.items()):
+            if farads > 0:
+                out.append(f"Cw{index} {node} {ground} {farads * 1e15:.4g}f")
+    if dropped:
+        out.insert(2, f"* {dropped} instances of cells without devices left out")
     out.append(f".ends {name}")
 
     warnings = []
@@ -404,6 +494,21 @@ def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VS
         if nets.find(bit) not in used:
             warnings.append(f"port {spice} reaches no cell")
     return "\n".join(out) + "\n", warnings
+
+
+def declared_bit(nets, bit):
+    """True if a bit name (NAME, NAME[i], or an escaped scalar such as NAME[i]) is declared."""
+    decl = nets.decls.get(bit)
+    if decl is not None and decl["width"] is None:
+        return True
+    match = re.fullmatch(r"(.+)\[(\d+)\]", bit)
+    if match:
+        decl = nets.decls.get(match.group(1))
+        if decl is None or decl["width"] is None:
+            return False
+        high, low = decl["width"]
+        return min(high, low) <= int(match.group(2)) <= max(high, low)
+    return False
 
 
 def wrap(line, width=100):
@@ -428,15 +533,22 @@ def main(argv=None):
     args.add_argument("--top", help="module to write, when the file holds several")
     args.add_argument("--ports", help="subcircuit port order, space separated (bus bits as NAME0)")
     args.add_argument("--supply", action="append", help="supply pin name (default VDD and VSS)")
+    args.add_argument("--spef", help="SPEF file whose net capacitances are lumped to the last supply")
+    args.add_argument("--drop-empty", action="store_true", help="leave out cells without devices")
     opts = args.parse_args(argv)
     try:
-        cells = read_cells(opts.cells)
+        cells, empty = read_library(opts.cells)
         text = Path(opts.netlist).read_text()
+        wire_caps = None
+        if opts.spef:
+            wire_caps = read_spef(Path(opts.spef).read_text(), source=Path(opts.spef).name)
         spice, warnings = convert(
             text, cells, top=opts.top,
             port_order=opts.ports.split() if opts.ports else None,
             supplies=tuple(opts.supply) if opts.supply else ("VDD", "VSS"),
             source=Path(opts.netlist).name,
+            wire_caps=wire_caps,
+            drop=empty if opts.drop_empty else (),
         )
     except (NetlistError, OSError, ValueError) as error:
         print(f"verilog2spice: error: {opts.netlist}: {error}", file=sys.stderr)
