@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 
 .PHONY: all netlists symbols stim generated run test signoff clean layout array layout-picture
 
-all: netlists seq stim layout array
+all: netlists flow stim layout array
 
 # Bench stimulus and expected values, and the files that short scripts type out
 stim: build/stim/stamp
@@ -74,7 +74,23 @@ build/seq/pw_seq.spice: build/seq/pw_seq.v rtl/pw_seq.sv tools/verilog2spice.py
 	python3 tools/verilog2spice.py $< $(SEQ_STDCELL_SPICE) --ports "$(SEQ_PORTS)" -o $@
 
 test-seq:
-	python3 -m pytest -q tests/test_verilog2spice.py tests/test_pin_timing.py
+	python3 -m pytest -q tests/test_verilog2spice.py tests/test_pin_timing.py tests/test_flow_report.py
+
+# flow
+# pw_seq through the kit's stock ORFS flow (flow/run.sh), then the routed netlist as SPICE of kit
+# cells with each net's extracted wire capacitance; this is the sequencer that the benches simulate.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/pw_seq/base
+
+.PHONY: flow
+
+flow: build/seq/pw_seq_routed.spice
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/pw_seq.sv flow/run.sh flow/config.mk flow/pw_seq.sdc flow/keep.tcl flow/tracks.tcl flow/fastroute.tcl
+	bash flow/run.sh build/flow
+
+build/seq/pw_seq_routed.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef tools/verilog2spice.py
+	python3 tools/verilog2spice.py $< $(SEQ_STDCELL_SPICE) --spef $(FLOW_RESULTS)/6_final.spef --drop-empty \
+	  --ports "$(SEQ_PORTS)" -o $@
 
 # drawn core
 # Magic draws the cells and places the array; k follows the schematic's generator.
