@@ -71,3 +71,41 @@ def test_nets_differing_only_in_case_stay_apart():
     assert result.returncode == 0, result.stderr
     assert "Xu0 y_1 A VDD VSS sg13g2_inv_1" in result.stdout
     assert "Xu1 Y y_1 VDD VSS sg13g2_inv_1" in result.stdout
+
+
+def test_wire_capacitance_from_spef():
+    result = run("small.v", "--spef", str(CASES / "small.spef"))
+    assert result.returncode == 0, result.stderr
+    caps = [line for line in result.stdout.splitlines() if line.startswith("Cw")]
+    assert caps == [
+        "Cw0 A0 VSS 2f",
+        "Cw1 gclk VSS 10.5f",
+        "Cw2 n_0 VSS 3.1f",
+        "Cw3 n_1 VSS 0.9f",
+    ]
+    assert result.stdout.rstrip().endswith(".ends small")
+
+
+@pytest.mark.parametrize("spef, message", [
+    ("unknown_net.spef", "wire capacitance for nowhere"),
+    ("garbled.spef", "'lots' is not a number"),
+    ("no_unit.spef", "before *C_UNIT"),
+    ("missing.spef", "No such file"),
+])
+def test_bad_spef_fails(spef, message):
+    result = run("small.v", "--spef", str(CASES / spef))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cells_without_devices_are_dropped():
+    cells = CASES / "filled_cells.spice"
+    kept = run("filled.v", cells=cells)
+    assert kept.returncode == 0, kept.stderr
+    assert "Xfill0 VDD VSS sg13g2_fill_1" in kept.stdout
+    dropped = run("filled.v", "--drop-empty", cells=cells)
+    assert dropped.returncode == 0, dropped.stderr
+    assert "sg13g2_fill_1" not in dropped.stdout
+    assert "Xu0 Y A VDD VSS sg13g2_inv_1" in dropped.stdout
+    assert "* instances of cells without devices left out: 1" in dropped.stdout

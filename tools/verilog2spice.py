@@ -486,7 +486,7 @@ def convert(verilog_text, cells, top=None, port_order=None, supplies=("VDD", "VS
             if farads > 0:
                 out.append(f"Cw{index} {node} {ground} {farads * 1e15:.4g}f")
     if dropped:
-        out.insert(2, f"* {dropped} instances of cells without devices left out")
+        out.insert(2, f"* instances of cells without devices left out: {dropped}")
     out.append(f".ends {name}")
 
     warnings = []
