@@ -299,3 +299,33 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   stepping (gminsteps=10) found the operating point in 218 iterations against 613 for its dynamic
   stepping, with the same figures. It failed at ff on 2 of 8 samples, and on the read at ff and the
   wake at sf, so every bench keeps the dynamic stepping.
+
+## Sequencer flow
+
+The figures below come from OpenSTA on the routed netlist with its extracted SPEF, at the kit's slow
+Liberty (1.08 V, 125 C) with the 5% derate, unless they say otherwise.
+
+- **The stock clock tree could not be built on gclk.** TritonCTS treats the gated clock's
+  non-register loads as sinks and tried to reconnect the kept clock inverter (ODB-0370), and then
+  the kept net itself (ODB-0372). A tree would also have added a buffer level to the insertion, so
+  to the pins' hold. Fix: the tree is built on CLK alone (one sink, the clock gate), and the RTL
+  drives gclk from its own buf_4 behind the gate.
+- **Reset buffering failed in placement.** Timing-driven placement repaired RST_N's fanout of 26
+  and could not insert a buffer before the kept DIN latches (RSZ-3006). Fix: RST_N and d_close are
+  kept unbuffered, like gclk. Reset has no timing, and d_close has its own nand2_2.
+- **The routed gclk broke the pins' hold.** With the wires, the lgcp_1 drove 55 fF with a 0.36 ns
+  slew, and the hold at ADDR came to -0.12 ns and at DIN to -0.13 ns against the 0.15 ns budget.
+  Fix: a buf_4 after the clock gate. Hold at slow is then +0.008 ns at worst.
+- **WE's hold at its latch.** The WE latch closed on gclk_n, an inverter after the edge that
+  u_w_edge sees, so WE needed 0.27 ns of hold (-0.12 ns of slack). Fix: the latch is an
+  sg13g2_dllrq_1 on gclk, which closes with that edge.
+- **SLEEP's setup to the access flops.** SLEEP passed its delay cell, an inverter and an AND3
+  before acc_q, 0.13 ns past the 0.3 ns setup. Fix: acc_q and asleep_q take SLEEP through a buf_1
+  and an inverter placed by hand, and READY keeps the delay cell for its hold.
+- **False violations from the constraints.** The DIN latches reopen after the falling edge, so
+  D_Q timed against the next rising edge missed by 9 ns. ISO has the same problem. In addition, the
+  delayed clock's branch of d_close gave the latches a close 0.4 ns late that never happens in
+  operation. Fix: the outputs are timed against a virtual clock 2.0 ns after the edge, and u_w_hold's
+  clock arc is disabled in the SDC.
+- **The flow wrote into the ORFS installation.** With a relative WORK_HOME, ORFS's make (run
+  from $FLOW_HOME) put its results under $FLOW_HOME. Fix: flow/run.sh makes the folder absolute.
