@@ -329,3 +329,9 @@ Liberty (1.08 V, 125 C) with the 5% derate, unless they say otherwise.
   clock arc is disabled in the SDC.
 - **The flow wrote into the ORFS installation.** With a relative WORK_HOME, ORFS's make (run
   from $FLOW_HOME) put its results under $FLOW_HOME. Fix: flow/run.sh makes the folder absolute.
+- **A SLEEP move landed outside the pins bench's hold limit at ss -40 C (open).** On the routed
+  netlist the pins bench at ss and -40 C gave every control outcome right, but SLEEP's rise in the
+  hold test reached the pin 0.156 ns after the edge, past the 0.15 ns that the bench asks of its own
+  moves, so control_fails is 1. SLEEP now drives a fifth gate (the buf_1 that feeds acc_q and
+  asleep_q) and its routed wire, which slows the bench's kit buffer at that pin. The fix is still
+  open. One way is to drive every SLEEP load from that one buf_1 so that the pin sees a single gate.
