@@ -57,7 +57,8 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 
 # sequencer
 # pw_seq: RTL -> Yosys on the kit's typical Liberty -> gate-level Verilog -> SPICE of kit cells
-# (pins in the kit's SPICE order). Yosys's abc hangs when TERM is unset or dumb, hence TERM=xterm.
+# (pins in the kit's SPICE order), without placement or wires. The benches simulate the routed
+# netlist of the flow target below instead. Yosys's abc hangs when TERM is unset or dumb, hence TERM=xterm.
 SEQ_STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_PORTS := CLK RST_N CS WE SLEEP $(foreach i,0 1 2 3,ADDR$(i)) $(foreach i,$(shell seq 0 15),DIN$(i)) \
 	$(foreach i,0 1 2 3,A_Q$(i)) $(foreach i,$(shell seq 0 15),D_Q$(i)) WLGO RD PRE_N WE_P ISO HDR_N READY
