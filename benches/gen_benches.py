@@ -71,7 +71,8 @@ BENCHES = {
         title="Pinwake read bench",
         about=["read a word and then its complement from the preloaded array, so every output toggles"],
         vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES
-        + ["v(rbl)", "v(rwl)", "v(xmacro.wlen)", "v(wl9)", "v(wl6)"]),
+        + ["v(rbl)", "v(rwl)", "v(xmacro.wlen)", "v(wl9)", "v(wl6)"],
+        charge=True),
     "energy": dict(
         title="Pinwake read energy bench",
         about=["eight reads of varied words at 100 MHz; the supply's charge over them"],
@@ -102,6 +103,13 @@ TRAN = ".tran 20p {tstop} 0 1n"
 OPTIONS = "* operating point by gmin stepping; ngspice's default tolerances"
 OPTION_LINE = ".option noopiter"
 
+# The default charge tolerance (1e-14 C) is ten times the charge of most nodes here, so the
+# truncation error never limits a step and steps of 0.2 ns cross the sense event. With the
+# detector's PMOS ten times too long, such a step left the run stopped with "timestep too
+# small". The read bench, which times the access to the picosecond, takes 1e-15 C.
+CHARGE = "* charge tolerance under the nodes' own charge, so the truncation error sets the steps"
+CHARGE_LINE = ".option chgtol=1e-15"
+
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
@@ -130,7 +138,10 @@ def deck(name, spec):
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
-    lines += ["", OPTIONS, OPTION_LINE, STEP, TRAN, "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", OPTIONS, OPTION_LINE]
+    if spec.get("charge"):
+        lines += [CHARGE, CHARGE_LINE]
+    lines += [STEP, TRAN, "", ".control", "set wr_singlescale", "set wr_vecnames"]
     vectors = spec["vectors"]
     saved = list(vectors)
     if spec.get("finals"):

@@ -13,9 +13,10 @@ SOURCE_EDGE = 0.05  # ns, ahead of the kit buffers
 SAMPLE = 3.0  # ns after an edge, where A_Q, D_Q, RD and READY are read
 SETUP_LIMIT = 0.30
 HOLD_LIMIT = 0.15
-# the control pins' buffers lag the clock's by about 25 ps, so their hold moves are placed
-# early enough to land inside the limit; tools/pin_timing.py checks where they landed
-HOLD_PLACE = 0.10
+# The control pins' buffers lag the clock's by 25 to 60 ps (SLEEP drives four cells and its
+# routed wire), so their hold moves are placed early enough to land inside the limit.
+# tools/pin_timing.py checks where they landed.
+HOLD_PLACE = 0.08
 
 # offsets of the swept transitions from the clock edge, in ns: bit i of cycle s moves at
 # START + STEP * (4 i + s), so four cycles interleave into one fine grid

@@ -195,3 +195,37 @@ C {devices/lab_pin.sym} 430 1740 0 0 {name=l115 lab=SAEB}
 C {devices/lab_pin.sym} 470 1710 2 0 {name=l116 lab=SAE}
 C {devices/lab_pin.sym} 470 1740 2 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 470 1770 2 0 {name=l118 lab=VSS}
+T {Local wiring, estimated: 0.2 fF/um, about 10 um on DET and SAEB, 5 um on the latch, 2.5 um on a stack node} -80 1900 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2000 0 0 {name=CWDET m=1 value=2f}
+C {devices/lab_pin.sym} 0 1970 2 0 {name=l200 lab=DET}
+C {devices/lab_pin.sym} 0 2030 2 0 {name=l201 lab=VSS}
+C {devices/capa.sym} 150 2000 0 0 {name=CWSAEB m=1 value=2f}
+C {devices/lab_pin.sym} 150 1970 2 0 {name=l202 lab=SAEB}
+C {devices/lab_pin.sym} 150 2030 2 0 {name=l203 lab=VSS}
+C {devices/capa.sym} 300 2000 0 0 {name=CWX m=1 value=1f}
+C {devices/lab_pin.sym} 300 1970 2 0 {name=l204 lab=X}
+C {devices/lab_pin.sym} 300 2030 2 0 {name=l205 lab=VSS}
+C {devices/capa.sym} 450 2000 0 0 {name=CWL m=1 value=1f}
+C {devices/lab_pin.sym} 450 1970 2 0 {name=l206 lab=L}
+C {devices/lab_pin.sym} 450 2030 2 0 {name=l207 lab=VSS}
+C {devices/capa.sym} 600 2000 0 0 {name=CWLB m=1 value=1f}
+C {devices/lab_pin.sym} 600 1970 2 0 {name=l208 lab=LB}
+C {devices/lab_pin.sym} 600 2030 2 0 {name=l209 lab=VSS}
+C {devices/capa.sym} 750 2000 0 0 {name=CWNW m=1 value=0.5f}
+C {devices/lab_pin.sym} 750 1970 2 0 {name=l210 lab=NW}
+C {devices/lab_pin.sym} 750 2030 2 0 {name=l211 lab=VSS}
+C {devices/capa.sym} 900 2000 0 0 {name=CWN1 m=1 value=0.5f}
+C {devices/lab_pin.sym} 900 1970 2 0 {name=l212 lab=N1}
+C {devices/lab_pin.sym} 900 2030 2 0 {name=l213 lab=VSS}
+C {devices/capa.sym} 1050 2000 0 0 {name=CWN2 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1050 1970 2 0 {name=l214 lab=N2}
+C {devices/lab_pin.sym} 1050 2030 2 0 {name=l215 lab=VSS}
+C {devices/capa.sym} 1200 2000 0 0 {name=CWN3 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1200 1970 2 0 {name=l216 lab=N3}
+C {devices/lab_pin.sym} 1200 2030 2 0 {name=l217 lab=VSS}
+C {devices/capa.sym} 1350 2000 0 0 {name=CWN4 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1350 1970 2 0 {name=l218 lab=N4}
+C {devices/lab_pin.sym} 1350 2030 2 0 {name=l219 lab=VSS}
+C {devices/capa.sym} 1500 2000 0 0 {name=CWN5 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 1970 2 0 {name=l220 lab=N5}
+C {devices/lab_pin.sym} 1500 2030 2 0 {name=l221 lab=VSS}

@@ -76,10 +76,11 @@ module pw_seq (
   end
 
   // Address flops
-  // The delay cell in front moves the clock gate's insertion from hold into setup; the
-  // stronger flop drives the predecoder's 10 um of gate.
+  // The delay cell in front moves the clock gate's insertion and its buffer from hold into
+  // setup; sd1 left 4 ps of hold at the slow Liberty with the derate. The stronger flop drives
+  // the predecoder's 10 um of gate.
   for (genvar i = 0; i < 4; i++) begin : g_addr
-    sg13g2_dlygate4sd1_1 u_dly (.X(addr_dly[i]), .A(ADDR[i]));
+    sg13g2_dlygate4sd2_1 u_dly (.X(addr_dly[i]), .A(ADDR[i]));
     sg13g2_dfrbpq_2 u_ff (.Q(A_Q[i]), .CLK(gclk), .D(addr_dly[i]), .RESET_B(RST_N));
   end
 
@@ -116,8 +117,9 @@ module pw_seq (
   end
 
   // Periphery drive
-  // PRE_N carries 17 precharge gates and 12 fF
-  sg13g2_nor2_1 u_pre (.Y(pre_i), .A(gclk), .B(gclk_dly));
+  // PRE_N carries 17 precharge gates and 12 fF. RST_N holds precharge on, because the clock
+  // gate's latch has no reset and gclk is unknown under reset until CLK first falls.
+  sg13g2_o21ai_1 u_pre (.Y(pre_i), .A1(gclk), .A2(gclk_dly), .B1(RST_N));
   sg13g2_inv_4 u_drv_pre  (.Y(PRE_N), .A(pre_i));
   sg13g2_buf_4 u_buf_wep  (.X(WE_P),  .A(we_p_i));
   sg13g2_buf_4 u_buf_iso  (.X(ISO),   .A(iso_q));
