@@ -146,3 +146,9 @@ crossings-detector: build/xschem/pw_rtim.spice
 
 crossings: all crossings-detector
 	python3 tools/crossings.py --out build/crossings --jobs 4
+
+# The macro's area: the drawn core measured, the sequencer from its flow, the rest estimated
+.PHONY: area
+
+area: build/layout/pw_array.gds build/seq/pw_seq_routed.spice netlists
+	python3 tools/area_estimate.py

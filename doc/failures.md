@@ -176,13 +176,12 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   the random traffic pulled RST_N low 0.3 ns before a sample, and the model's READY follows its
   state 0.3 ns late (T_CLK_READY), so the sample saw the old level. Fix: the stimulus keeps every
   change of an input at least 0.5 ns from a sample (`make logic`, RTL and netlist, 0 mismatches).
-- **PRE_N unknown in reset while CLK is held high (open).** With CLK high from power-up and RST_N
-  asserted, PRE_N of pw_seq stays unknown until CLK first goes low, in the RTL and in the netlist,
+- **PRE_N unknown in reset while CLK is held high.** With CLK high from power-up and RST_N
+  asserted, PRE_N of pw_seq stayed unknown until CLK first went low, in the RTL and in the netlist,
   because the latch of the kit's clock gate has no reset and closes while CLK is high. WLGO and
-  WE_P stay low, since the access flop is reset. The reset test counts 2 unknown outputs
-  (`make logic`). A fix in pw_seq, PRE_N's NOR2 replaced by an AOI22 that takes RST_N in both
-  pairs and so holds precharge on in reset, gave 0 unknown outputs and 0 mismatches in a copy. It
-  moves PRE_N's timing, so the pins and pattern benches must run again with it.
+  WE_P stayed low, since the access flop is reset. The reset test counted 2 unknown outputs. Fix:
+  PRE_N's NOR2 became an OAI21 (sg13g2_o21ai_1) whose third input takes RST_N, so precharge is on
+  throughout reset. `make logic` then gives 0 unknown outputs and 0 mismatches.
 
 ## Drawn core
 
@@ -366,3 +365,37 @@ Liberty (1.08 V, 125 C) with the 5% derate, unless they say otherwise.
   moves, so control_fails is 1. SLEEP now drives a fifth gate (the buf_1 that feeds acc_q and
   asleep_q) and its routed wire, which slows the bench's kit buffer at that pin. The fix is still
   open. One way is to drive every SLEEP load from that one buf_1 so that the pin sees a single gate.
+
+## Planted faults
+
+- **The replica-cell fault no longer reached the simulation.** It patched pw_rcell's schematic,
+  but every macro bench simulates the extracted core, so read_access still passed. A layout half
+  alone (the via onto Q in place of QB) renamed the storage nets in LVS. Fix: the patch moves the
+  via and relabels the schematic to match, as a designer who believed the swap would, so LVS still
+  matches. It is aimed at the core's own bench, where the replica column's current against a far
+  cell's is 6.99 at tt on the clean core and 0.04 with the fault (`signoff sim
+  signoff/pw_array.toml array_read --corner tt`, extracted), which costs 16 s a corner in place of
+  a read of the whole macro.
+- **The detector fault stopped the read bench.** With the detector's PMOS ten times too long, the
+  read at tt stopped with "timestep too small" at vdd_macro as DET rose through 0.5 V, 2.3 ns into
+  the first read. The step before the stop was 0.2 ns while DET moved 0.37 V. ngspice's default
+  charge tolerance, 1e-14 C, is larger than the charge of most nodes here, so the truncation error
+  never limited the step. Nodes inside static stacks sat 0.2 V beyond the rails (row NAND3s,
+  flop internals) at the stop. A 100 ps ceiling let the faulty runs finish but stopped the clean
+  run at ss, and wire loads on pw_rtim's internal nodes (kept, since they are real) did not help
+  alone. Fix: the read bench takes `chgtol=1e-15`. Both the clean and the faulty read then finish
+  at every corner, and the read's transient costs about twice its steps (89 s in place of 48 s at
+  tt, the same 42 s operating point).
+
+## Sequencer, after the flow
+
+- **Address hold at the slow Liberty.** With PRE_N's gate changed, the routed sequencer's ADDR
+  hold at the slow Liberty with the 5% derate was -4 ps: the clock gate and its buffer take
+  0.41 ns, the sd1 delay cell 0.21 ns, against the 0.15 ns of input hold. Fix: sg13g2_dlygate4sd2_1
+  on each ADDR, which leaves 0.026 ns of hold and 0.14 ns of setup slack (`make flow`,
+  `python3 tools/flow_report.py build/flow`).
+- **A control move outside the limit it tests.** At ss -40 C the pins bench's SLEEP move, placed at
+  the source 0.10 ns after the edge, reached the pin 0.156 ns after it, because SLEEP now drives
+  four cells and its routed wire through the bench's kit buffer. Fix: the control pins' hold moves
+  are placed 0.08 ns after the edge, so they land nearer the edge than the 0.15 ns they test.
+
