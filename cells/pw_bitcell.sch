@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pw_bitcell: 6T cell, Q on the BL side (Q high = 1; a read of 1 discharges BLB)} -200 -420 0 0 0.3 0.3 {}
-T {Logic rules; area estimate about 2.9 um x 2.3 um = 6.7 um2 until drawn (budget 8 um2).} -200 -390 0 0 0.15 0.15 {}
+T {Logic rules, drawn at 2.94 um x 2.33 um = 6.85 um2 (budget 8 um2).} -200 -390 0 0 0.15 0.15 {}
 T {Hold leakage 12.6 nA at ff 1.32 V 105 C (budget 5 nA): 11 nA is the long-L access, as sg13_lv NMOS Ioff rises with L.} -200 -370 0 0 0.15 0.15 {}
 T {Rows are drawn mirrored in pairs in the array (Magic); the cell is the same either way.} -200 -350 0 0 0.15 0.15 {}
 T {access: long L=0.9u, W min: read current ~20 uA at tt} 40 -90 0 0 0.12 0.12 {}

@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l13 lab=A0}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l15 lab=A0B}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l16 lab=VSS}
-T {MPI1: 1.2u: drives two NOR inputs (7.6 um of gate); its rise ends the old row's select} 460 -160 0 0 0.2 0.2 {}
+T {MPI1: as MPI0} 460 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MPI1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l17 lab=A1}
 C {devices/lab_pin.sym} 420 -150 2 0 {name=l18 lab=VDDP}
 C {devices/lab_pin.sym} 420 -180 2 0 {name=l19 lab=VDDP}
 C {devices/lab_pin.sym} 420 -120 2 0 {name=l20 lab=A1B}
-T {MNI1: 1.2u: its fall starts the slowest edge (P rise through the PMOS pair); 0.3u took 200 ps} 460 -10 0 0 0.2 0.2 {}
+T {MNI1: as MNI0} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNI1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l21 lab=A1}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l22 lab=VSS}
@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l33 lab=A0}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l35 lab=P0}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l36 lab=VSS}
-T {MNB0: as MNA} 260 590 0 0 0.2 0.2 {}
+T {MNB0: as MNA0} 260 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNB0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l37 lab=A1}
 C {devices/lab_pin.sym} 220 600 2 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 220 570 2 0 {name=l39 lab=P0}
 C {devices/lab_pin.sym} 220 630 2 0 {name=l40 lab=VSS}
-T {MPA1: series pair 3u each: P rise into 20 fF (4 NAND3 inputs + wire) in about 80 ps at tt} 460 290 0 0 0.2 0.2 {}
+T {MPA1: as MPA0} 460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPA1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l41 lab=A0B}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l42 lab=VDDP}
@@ -75,19 +75,19 @@ C {devices/lab_pin.sym} 380 450 0 0 {name=l45 lab=A1}
 C {devices/lab_pin.sym} 420 450 2 0 {name=l46 lab=VDDP}
 C {devices/lab_pin.sym} 420 420 2 0 {name=l47 lab=x1}
 C {devices/lab_pin.sym} 420 480 2 0 {name=l48 lab=P1}
-T {MNA1: one NMOS pulls P down: 0.8u deselects the old row as fast as the new one rises} 460 590 0 0 0.2 0.2 {}
+T {MNA1: as MNA0} 460 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNA1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l49 lab=A0B}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 420 570 2 0 {name=l51 lab=P1}
 C {devices/lab_pin.sym} 420 630 2 0 {name=l52 lab=VSS}
-T {MNB1: as MNA} 660 590 0 0 0.2 0.2 {}
+T {MNB1: as MNA0} 660 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNB1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l53 lab=A1}
 C {devices/lab_pin.sym} 620 600 2 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 620 570 2 0 {name=l55 lab=P1}
 C {devices/lab_pin.sym} 620 630 2 0 {name=l56 lab=VSS}
-T {MPA2: series pair 3u each: P rise into 20 fF (4 NAND3 inputs + wire) in about 80 ps at tt} 860 290 0 0 0.2 0.2 {}
+T {MPA2: as MPA0} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPA2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l57 lab=A0}
 C {devices/lab_pin.sym} 820 300 2 0 {name=l58 lab=VDDP}
@@ -99,19 +99,19 @@ C {devices/lab_pin.sym} 780 450 0 0 {name=l61 lab=A1B}
 C {devices/lab_pin.sym} 820 450 2 0 {name=l62 lab=VDDP}
 C {devices/lab_pin.sym} 820 420 2 0 {name=l63 lab=x2}
 C {devices/lab_pin.sym} 820 480 2 0 {name=l64 lab=P2}
-T {MNA2: one NMOS pulls P down: 0.8u deselects the old row as fast as the new one rises} 860 590 0 0 0.2 0.2 {}
+T {MNA2: as MNA0} 860 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNA2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=A0}
 C {devices/lab_pin.sym} 820 600 2 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 820 570 2 0 {name=l67 lab=P2}
 C {devices/lab_pin.sym} 820 630 2 0 {name=l68 lab=VSS}
-T {MNB2: as MNA} 1060 590 0 0 0.2 0.2 {}
+T {MNB2: as MNA0} 1060 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MNB2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l69 lab=A1B}
 C {devices/lab_pin.sym} 1020 600 2 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1020 570 2 0 {name=l71 lab=P2}
 C {devices/lab_pin.sym} 1020 630 2 0 {name=l72 lab=VSS}
-T {MPA3: series pair 3u each: P rise into 20 fF (4 NAND3 inputs + wire) in about 80 ps at tt} 1260 290 0 0 0.2 0.2 {}
+T {MPA3: as MPA0} 1260 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPA3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l73 lab=A0B}
 C {devices/lab_pin.sym} 1220 300 2 0 {name=l74 lab=VDDP}
@@ -123,13 +123,13 @@ C {devices/lab_pin.sym} 1180 450 0 0 {name=l77 lab=A1B}
 C {devices/lab_pin.sym} 1220 450 2 0 {name=l78 lab=VDDP}
 C {devices/lab_pin.sym} 1220 420 2 0 {name=l79 lab=x3}
 C {devices/lab_pin.sym} 1220 480 2 0 {name=l80 lab=P3}
-T {MNA3: one NMOS pulls P down: 0.8u deselects the old row as fast as the new one rises} 1260 590 0 0 0.2 0.2 {}
+T {MNA3: as MNA0} 1260 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNA3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l81 lab=A0B}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l83 lab=P3}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l84 lab=VSS}
-T {MNB3: as MNA} 1460 590 0 0 0.2 0.2 {}
+T {MNB3: as MNA0} 1460 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MNB3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l85 lab=A1B}
 C {devices/lab_pin.sym} 1420 600 2 0 {name=l86 lab=VSS}

@@ -1,16 +1,8 @@
-* pw_decoder: 4-to-16 row decoder of the Pinwake macro, on the gated supply VDDP.
-*
-* Two static 2-to-4 predecoders (pw_predec) and 16 row drivers (pw_wldrv: WL = PA & PB & WLEN,
-* clamped to VSS while ISO). Row n sits on PA(n mod 4) and PB(n div 4). A0..A3 are the registered
-* address A_Q from pw_seq (VDD domain, full swing); WLEN is the word-line window; ISO (VDD domain)
-* holds every WL low while VDDP is collapsed.
-*
-* Wire loads are estimates until the decoder is drawn. Basis: a row pitch of about 3 um, so the
-* 16 row drivers span about 50 um; a Metal2/Metal3 route costs about 0.2 fF/um with its coupling.
-* The WL load of the array itself (16 access gates and the word-line wire) belongs to the array and
-* is not in here; only the stub from driver to array edge is.
-*
-* Needs the subcircuits pw_predec (build/xschem/pw_predec.spice) and pw_wldrv.
+* Pinwake row decoder
+
+* The decoder is not drawn, so its wires are estimated at 0.2 fF/um over a driver column of about
+* 50 um (16 rows at a 3 um pitch). The word lines' own load is in the array, so only the stub from
+* each driver to the array's edge is here.
 
 .subckt pw_decoder A0 A1 A2 A3 WLEN ISO WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 VDDP VDD VSS
@@ -25,7 +17,7 @@ ca1 A1 VSS 2f
 ca2 A2 VSS 2f
 ca3 A3 VSS 2f
 
-* predecoded lines: each runs the 50 um driver column to its 4 row drivers
+* predecoded lines along the column
 cpa0 PA0 VSS 10f
 cpa1 PA1 VSS 10f
 cpa2 PA2 VSS 10f
@@ -35,7 +27,7 @@ cpb1 PB1 VSS 10f
 cpb2 PB2 VSS 10f
 cpb3 PB3 VSS 10f
 
-* WLEN and ISO: one line each along the 50 um column, to all 16 drivers
+* WLEN and ISO along the column
 cwlen WLEN VSS 10f
 ciso ISO VSS 10f
 
@@ -57,7 +49,7 @@ xr13 PA1 PB3 WLEN ISO WL13 VDDP VDD VSS pw_wldrv
 xr14 PA2 PB3 WLEN ISO WL14 VDDP VDD VSS pw_wldrv
 xr15 PA3 PB3 WLEN ISO WL15 VDDP VDD VSS pw_wldrv
 
-* driver-to-array stub of each word line, about 5 um
+* word-line stubs, about 5 um
 cwl0  WL0  VSS 1f
 cwl1  WL1  VSS 1f
 cwl2  WL2  VSS 1f
