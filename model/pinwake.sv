@@ -36,7 +36,7 @@ module pinwake #(
   assign gclk = CLK & gate_en;
 
   // Header and gated supply
-  // VDDP is good T_WAKE after the header turns on; the header follows SLEEP's level at once.
+  // VDDP is good T_WAKE after the header turns on, and the header follows SLEEP's level at once.
   assign header_on = !(asleep_q && SLEEP);
   integer supply_epoch = 0;
   initial vddp_ok = 1'b0;
@@ -164,7 +164,7 @@ module pinwake #(
         end
       end
 
-      // Start a read: DOUT is unknown until the access time
+      // Start a read, DOUT unknown until the access time
       if (reading) begin
         read_epoch = read_epoch + 1;
         dout_q = 'x;

@@ -85,9 +85,9 @@ module pw_seq (
   end
 
   // Decode delay
-  // Covers A_Q clock to output, the predecoder and the row NAND3. The pin timing bench
-  // measures what is left of it with ADDR at its setup limit, the strobe order row in the
-  // pattern at every corner.
+  // It covers A_Q's clock to output, the predecoder and the row NAND3. The pin timing bench
+  // measures what is left of it with ADDR at its setup limit, and the pattern bench checks the
+  // strobe order at every corner.
   sg13g2_dlygate4sd1_1 u_dly0 (.X(dly_1),    .A(gclk));
   sg13g2_dlygate4sd1_1 u_dly1 (.X(dly_2),    .A(dly_1));
   sg13g2_dlygate4sd1_1 u_dly2 (.X(gclk_dly), .A(dly_2));
@@ -99,14 +99,14 @@ module pw_seq (
   sg13g2_and3_2 u_wlgo (.X(WLGO), .A(gclk), .B(gclk_dly), .C(acc_q));
 
   // Write data latches
-  // They close at the edge of a write and open again when the delayed clock falls, after the
-  // write drivers are off; on reads they stay open, which saves their clock energy. we_l holds
-  // WE through the high phase so that the closing gate cannot glitch. Its latch takes gclk
-  // itself, not gclk_n, so that it closes with the edge that u_w_edge sees and WE needs no
-  // more hold than the flops. The NAND2_2 gives the
-  // closing edge the drive of one strong stage. Each DIN passes a delay cell first, which moves
-  // the latch's close from hold into setup at the pins. The data need no reset; the latches'
-  // reset pin takes RST_N because a kit tie cell there slowed the pattern bench tenfold.
+  // The latches close at the edge of a write and open again when the delayed clock falls,
+  // after the write drivers are off. On reads they stay open, which saves their clock energy.
+  // we_l holds WE through the high phase so that the closing gate cannot glitch. It is latched
+  // on gclk, not gclk_n, so that it closes with the edge that u_w_edge sees and WE needs no more
+  // hold than the flops. The nand2_2 gives the closing edge one strong stage.
+  // Each DIN passes a delay cell, which moves the latch's close from hold into setup at the pins.
+  // The latches' reset takes RST_N although the data need none, because a kit tie cell there
+  // slowed the pattern bench tenfold.
   sg13g2_dllrq_1 u_we_lat  (.Q(we_l), .D(we_dly), .GATE_N(gclk), .RESET_B(RST_N));
   sg13g2_nand2_1 u_w_edge  (.Y(write_edge_n), .A(gclk), .B(we_l));
   sg13g2_nand2_1 u_w_hold  (.Y(write_hold_n), .A(gclk_dly), .B(wr));
