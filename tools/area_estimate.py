@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Macro area estimate
-
-The drawn core is measured, the sequencer's cells come from the routed flow, and the periphery
-that is not drawn yet is estimated from its devices: each finger takes its contacted gate pitch
-by its width plus the diffusion ends, and the wiring and wells double that.
-
-    python3 tools/area_estimate.py [--flow build/flow] [--core-um2 2149.2]
-"""
+"""Pinwake macro area estimate"""
 import argparse
 import json
 import re
@@ -33,7 +26,11 @@ def parameters(text):
 
 
 def device_area_um2(netlist):
-    """Area of every MOS finger in a leaf cell's netlist, in um2."""
+    """Area of every MOS finger in a leaf cell's netlist, in um2.
+
+    Each finger takes its contacted gate pitch by its width plus the diffusion ends. The caller
+    doubles the sum for the wiring and wells of a periphery cell that is not drawn.
+    """
     total, count = 0.0, 0
     for line in Path(netlist).read_text().splitlines():
         match = DEVICE.match(line.strip())
@@ -60,9 +57,9 @@ def sequencer_cell_um2(flow):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="macro area estimate")
-    parser.add_argument("--flow", default="build/flow")
+    parser.add_argument("--flow", default="build/flow", help="the folder that flow/run.sh filled")
     parser.add_argument("--netlists", default="build/xschem")
-    parser.add_argument("--core-um2", type=float, default=CORE_UM2)
+    parser.add_argument("--core-um2", type=float, default=CORE_UM2, help="the drawn core's measured area")
     args = parser.parse_args(argv)
 
     print("area_estimate: drawn core %.0f um2 (measured)" % args.core_um2)

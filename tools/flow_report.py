@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the routed pw_seq for the flow bench.
-
-    flow_report.py WORK [--sdc flow/pw_seq.sdc] [--sta-script flow/sta.tcl]
-
-WORK is the folder that flow/run.sh filled. The route violations come from the detailed router's
-last count in its log. Each of the kit's two Liberty corners is then loaded on its own into
-OpenSTA with the routed netlist, its extracted SPEF and the SDC, and the worst setup and hold
-slacks and the derate that the timer holds are read from its report. It prints
-`name = value` lines and exits non-zero on anything it cannot read.
-"""
+"""Figures of the routed pw_seq"""
 import argparse
 import math
 import os

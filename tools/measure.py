@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the Pinwake benches, from the waveforms that each deck writes.
-
-A deck writes BENCH.dat (ngspice wrdata with wr_singlescale and wr_vecnames) and, where
-it needs them, lines "final ROW COLUMN VALUE" in its log; build/stim/BENCH.json holds
-the cycles and the expected words. Usage, after a run (signoff's post step):
-
-    python3 tools/measure.py BENCH [--dir RUN_FOLDER] [--stim build/stim]
-
-Each figure is printed as "name = value". A circuit that fails prints a sentinel that
-misses its row; a missing or unreadable input stops the script with a non-zero exit.
-"""
+"""Figures of the Pinwake benches"""
 import argparse
 import json
 import math
@@ -528,7 +518,7 @@ def figures(bench, run, stim):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of a Pinwake bench")
+    parser = argparse.ArgumentParser(description="figures of a Pinwake bench, from BENCH.dat and the stimulus plan")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stim", default="build/stim")

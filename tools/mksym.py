@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Write an xschem symbol for each leaf schematic named on the command line.
-
-The symbol is a plain box whose pins follow the schematic's own pin order
-(ipin, opin and iopin instances), inputs and supplies on the left, outputs
-on the right. The .sym files it writes are generated and say so.
-"""
+"""xschem symbols of the leaf cells"""
 import re
 import sys
 from pathlib import Path
@@ -24,6 +19,7 @@ def pins_of(schematic):
 
 
 def symbol(name, pins):
+    """A plain box, inputs and supplies on the left, outputs on the right."""
     left = [p for p in pins if p[1] != "out"]
     right = [p for p in pins if p[1] == "out"]
     rows = max(len(left), len(right), 1)

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Setup and hold at the macro's input pins, from the pin timing bench's waveforms.
-
-    python3 tools/pin_timing.py [--dir RUN_FOLDER] [--plan benches/pins.json]
-
-The bench (benches/pins.sp, written with its plan by benches/gen_pins.py) moves every ADDR
-and DIN bit once in each of four writes, each at its own offset from the clock edge. The
-offset is measured at the pins, from the clock's 50% crossing to the bit's. A bit has
-captured its new level, kept its old one, or neither (an output between 0.3 and 0.7 VDD).
-
-    hold  = earliest offset from which every later move keeps the old level
-    setup = latest time before the edge ahead of which every move takes the new level
-
-A required time below zero is printed as 0. A boundary that the grid does not reach
-prints FAIL_NS. Three more cycles take CS, WE and SLEEP at the setup and hold limits;
-control_fails counts their wrong outcomes and any of their moves that
-landed beyond the limit that it tests. Two of them also move ADDR at the
-setup limit, and decode_margin_ns is the least time from the last
-predecoder move to WLGO rising in those. Each figure is printed as "name = value".
-"""
+"""Setup and hold at the macro's pins"""
 import argparse
 import json
 import os
@@ -72,7 +54,12 @@ def outcomes(waves, plan, vdd):
 
 
 def window(results):
-    """Setup and hold in ns from one group's (offset, verdict) pairs, each at least 0."""
+    """Setup and hold in ns from one group's (offset, verdict) pairs.
+
+    Hold is the earliest offset from which every later move keeps the old level, and setup the
+    latest time before the edge ahead of which every move takes the new level. A required time
+    below zero is given as 0, and a boundary that the grid does not reach as FAIL_NS.
+    """
     ordered = sorted(results)
     if len(ordered) < 2:
         raise MeasureError("fewer than two swept moves")

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from signoff sim runs
-
-    python3 tools/plot_read.py read RUN_TT RUN_SS OUT.png
-    python3 tools/plot_read.py corners SIM_SPEC_DIR BENCH FIGURE OUT.png --label TEXT
-    python3 tools/plot_read.py energy RUN_FOLDER OUT.png
-"""
+"""Datasheet plots from signoff sim runs"""
 import argparse
 import math
 import re

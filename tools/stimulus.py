@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Stimulus for the Pinwake benches.
-
-Writes, for one bench, build/stim/BENCH.spice (PWL sources for the macro's pins, each
-to be buffered by a kit cell in the deck), build/stim/BENCH_ic.spice (the array's
-preloaded contents as .ic lines) and build/stim/BENCH.json (the cycle list and
-expected values that tools/measure.py checks against). Usage:
-
-    python3 tools/stimulus.py BENCH [--out build/stim]
-"""
+"""Stimulus for the Pinwake benches"""
 import argparse
 import json
 import sys

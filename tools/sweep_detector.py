@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Run benches/detector.sp, the RBL detector alone, at every corner of the specification and at
-the crossings of its ranges, and print one table of the detector's trip and delays.
-
-    python3 tools/sweep_detector.py [--out build/crossings/detector]
-
-Each condition gets a run folder with the kit's corner models, the pw_rtim netlist as make
-writes it (build/xschem/pw_rtim.spice) and the deck. A run that prints no figure, or any
-ngspice error, stops the sweep with a non-zero exit.
-"""
+"""RBL detector over the corners and crossings"""
 import argparse
 import os
 import re

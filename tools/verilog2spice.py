@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Write a SPICE subcircuit from a gate-level Verilog netlist of kit standard cells.
-
-    verilog2spice.py NETLIST.v CELLS.spice [-o OUT.spice] [--top NAME] [--ports "P1 P2 ..."]
-                     [--supply VDD --supply VSS] [--spef WIRES.spef] [--drop-empty]
-
-NETLIST.v is what `write_verilog -noattr -noexpr` of Yosys writes: one module of named-pin cell
-instances, wire and port declarations, and plain `assign` aliases. CELLS.spice holds the cells'
-.subckt lines (the kit's sg13g2_stdcell.spice); each instance is written with its pins in that
-SPICE order, which differs from the Liberty and Verilog order. Supply pins (VDD and VSS unless
---supply is given) are tied to the subcircuit's own supply ports of the same name.
-
-Bus bits become NAME<index> (ADDR[0] -> ADDR0). The subcircuit's ports are the module's ports in
-header order, buses from their lowest index up, then the supplies; --ports gives another order,
-which must name exactly the same ports.
-
-A routed netlist takes two more options. --spef lumps each net's total capacitance from a
-SPEF file (OpenROAD's extraction) into one capacitor to the last supply (VSS). --drop-empty
-leaves out instances of cells whose .subckt holds no device, such as fill cells.
-
-It stops with a non-zero exit and a message naming the line on anything it cannot parse, an
-unknown cell, an unknown pin, a pin left open or tied to a constant (map constants to tie cells
-first), a cell pin given a whole bus, or two ports shorted by an assign. SPICE names are
-case-insensitive: an internal net that differs from another name only in case is given a suffix.
-"""
+"""SPICE of kit cells from a gate-level Verilog netlist"""
 import argparse
 import re
 import sys
@@ -527,8 +504,8 @@ def wrap(line, width=100):
 
 def main(argv=None):
     args = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    args.add_argument("netlist")
-    args.add_argument("cells", help="SPICE file with the cells' .subckt lines")
+    args.add_argument("netlist", help="gate-level Verilog as Yosys's write_verilog -noattr -noexpr writes it")
+    args.add_argument("cells", help="SPICE file with the cells' .subckt lines, whose pin order is kept")
     args.add_argument("-o", "--output", help="output file (default: standard output)")
     args.add_argument("--top", help="module to write, when the file holds several")
     args.add_argument("--ports", help="subcircuit port order, space separated (bus bits as NAME0)")
