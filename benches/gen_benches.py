@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the whole-macro benches, which share one fixture and differ in what they save.
-
-Writes benches/fixture.spice, benches/{pattern,read,wake,leak,energy}.sp and benches/sense.sp,
-the read path alone. Each deck
-includes the macro's levels, the fixture and the stimulus that tools/stimulus.py writes
-into build/stim, runs one transient and writes the vectors that tools/measure.py reads.
-"""
+"""Pinwake whole-macro benches"""
 from pathlib import Path
 
 HERE = Path(__file__).parent
@@ -19,11 +13,12 @@ LEVELS = ["../macro/pw_array.spice", "../macro/pw_colio.spice", "../macro/pw_dec
 
 def fixture():
     lines = [
-        "* Pinwake bench fixture: supplies, pin drivers, the macro and its output loads",
+        "* Pinwake bench fixture",
         GENERATED,
         "",
-        "* the macro's VDD through 1 ohm, fed apart at the header's source so that the periphery's",
-        "* share (VDDP) can be told from the array's and the sequencer's; the bench's cells run from vbench",
+        "* supplies, each through 1 ohm",
+        "* Feed the header's source apart from the macro's VDD, so that the periphery's share can be",
+        "* told from the array's and the sequencer's.",
         "vsup vsup 0 {vdd}",
         "rsup vsup vdd_macro 1",
         "vsuph vsuph 0 {vdd}",
@@ -64,30 +59,30 @@ STROBES = (["v(xmacro.wlgo)", "v(xmacro.pre_n)", "v(xmacro.we_p)"]
 BENCHES = {
     "pattern": dict(
         title="Pinwake pattern bench",
-        about=["write word n = {n, ~n, n, ~n} over its preloaded complement to all 16 words,",
-               "then read them back in reverse order; DOUT must hold through the writes"],
+        about=["write word n = {n, ~n, n, ~n} over its complement to every word, then read back",
+               "in reverse order, DOUT holding through the writes"],
         vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES + WORDLINES + STROBES),
     "read": dict(
         title="Pinwake read bench",
-        about=["read a word and then its complement from the preloaded array, so every output toggles"],
+        about=["read a word and then its complement, so every output toggles"],
         vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES
         + ["v(rbl)", "v(rwl)", "v(xmacro.wlen)", "v(wl9)", "v(wl6)"],
         charge=True),
     "energy": dict(
         title="Pinwake read energy bench",
-        about=["eight reads of varied words at 100 MHz; the supply's charge over them"],
+        about=["eight reads of varied words at 100 MHz"],
         vectors=COMMON + DOUT),
     "wake": dict(
         title="Pinwake wake bench",
-        about=["asleep from reset with VDDP held at 0 V, wake with CS held across the wake edge and read;",
-               "sleep on an edge that carries a write, wake and read the complement word;",
-               "every cell's state at the end"],
+        about=["asleep from reset with VDDP held at 0 V, then wake with CS held across the wake edge and read",
+               "sleep on an edge that carries a write, then wake and read the complement word"],
         vectors=COMMON + DOUT + ["v(vddp)"],
         discharge=True, finals=True),
     "leak": dict(
         title="Pinwake sleep leakage bench",
-        about=["asleep from reset with the clock running at 100 MHz; VDDP pulled to 0 V once and then",
-               "left to the circuit, so the header's share is taken at its largest; current over the last tenth"],
+        about=["asleep from reset with the clock running at 100 MHz",
+               "VDDP is pulled to 0 V once and then left to the circuit, so the header's share is",
+               "taken at its largest."],
         vectors=["v(vsup)", "i(vsup)", "i(vsuph)", "v(vddp)"],
         discharge=True),
 }
@@ -131,10 +126,10 @@ def finals():
 
 def deck(name, spec):
     lines = [f"* {spec['title']}", GENERATED, ""]
-    lines += [f"* {line}" for line in spec["about"]]
-    lines.append("")
     lines += [f".include {level}" for level in LEVELS]
-    lines += [".include fixture.spice", f".include ../build/stim/{name}.spice",
+    lines += [".include fixture.spice", ""]
+    lines += [f"* {line}" for line in spec["about"]]
+    lines += [f".include ../build/stim/{name}.spice",
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
@@ -185,13 +180,10 @@ def sense():
 SENSE = """* Pinwake sense bench
 {generated}
 
-* The read path alone, with its controls from kit buffers in place of the sequencer: the
-* array and replica column, pw_rtim, two row drivers, and the whole column periphery (write
-* drivers idle) on every data column and on RBL. It reads a word from row 0 and then its
-* complement from row 15, so every column senses both values.
-
 .include ../macro/pw_array.spice
 .include ../macro/pw_colio.spice
+
+* read a word from row 0, then its complement from row 15
 .include ../build/stim/sense.spice
 .include ../build/stim/sense_ic.spice
 .include ../build/stim/sense_tran.spice

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Type out benches/pins.sp, the setup and hold bench at the macro's input pins, and benches/pins.json,
-the plan of its cycles that tools/pin_timing.py checks the waveforms against."""
+"""Pinwake pin timing bench and its plan"""
 import json
 from pathlib import Path
 
@@ -117,10 +116,6 @@ def deck(description, moves):
     lines = [
         "* Pinwake pin timing bench",
         GENERATED,
-        "",
-        "* The sequencer with the blocks that its outputs drive, fed through kit buffers: ADDR and",
-        "* DIN toggle at offsets that four writes interleave into one grid around the edge, then a",
-        "* read, a write and a sleep edge take CS, WE and SLEEP at the setup and hold limits.",
         "",
         ".include ../macro/pw_decoder.spice",
         "",
