@@ -1,6 +1,6 @@
 # Pinwake build, simulation and tests
 
-# the environment may name another kit; xschem and ngspice here need this one
+# Set the kit, because the environment may name another
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
@@ -56,9 +56,8 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS)
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # sequencer
-# pw_seq: RTL -> Yosys on the kit's typical Liberty -> gate-level Verilog -> SPICE of kit cells
-# (pins in the kit's SPICE order), without placement or wires. The benches simulate the routed
-# netlist of the flow target below instead. Yosys's abc hangs when TERM is unset or dumb, hence TERM=xterm.
+# Synthesis alone, without placement or wires. The benches simulate the routed netlist of the flow
+# target below. Yosys runs with TERM=xterm, because its abc hangs when TERM is unset or dumb.
 SEQ_STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_PORTS := CLK RST_N CS WE SLEEP $(foreach i,0 1 2 3,ADDR$(i)) $(foreach i,$(shell seq 0 15),DIN$(i)) \
 	$(foreach i,0 1 2 3,A_Q$(i)) $(foreach i,$(shell seq 0 15),D_Q$(i)) WLGO RD PRE_N WE_P ISO HDR_N READY
@@ -133,15 +132,15 @@ pins-bench:
 	python3 benches/gen_pins.py
 
 # crossings
-# The RBL detector alone at every corner and at the crossings of the specification's ranges.
-# Outside CI; doc/failures.md records its table.
+# The RBL detector alone at every corner and at the crossings of the specification's ranges,
+# outside CI. Its table is recorded in Design failures, under Sense path and replica timing.
 .PHONY: crossings-detector
 
 crossings-detector: build/xschem/pw_rtim.spice
 	python3 tools/sweep_detector.py | tee build/crossings-detector.md
 
 # Each block's shortest bench once at the crossings of the ranges (slow and cold, fast and hot at
-# low supply, passives against transistors). Outside CI; doc/crossings.md records the results.
+# low supply, passives against transistors), outside CI. The results are recorded in Crossings.
 .PHONY: crossings
 
 crossings: all crossings-detector

@@ -17,7 +17,7 @@ export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(PW_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(PW_FLOW)/fastroute.tcl
 
-# Hand-placed cells stay as drawn in the RTL
+# Instantiated cells stay as the RTL names them
 export PRE_FLOORPLAN_TCL = $(PW_FLOW)/keep.tcl
 export PW_KEPT_CELLS = 65
 
@@ -30,9 +30,9 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g
 export FAST_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# No clock tree
+# Clock tree on CLK alone
 # Build the tree on CLK alone, which has the clock gate as its one sink. The RTL's own buf_4
-# behind the gate drives the 16 loads of gclk, because a tree would add a level of buffers to
+# behind the gate drives the 15 loads of gclk, because a tree would add a level of buffers to
 # the clock insertion and so to the pins' hold.
 export CTS_ARGS = -clk_nets CLK
 

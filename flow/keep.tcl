@@ -1,13 +1,13 @@
-# Hand-placed cells of pw_seq
+# Instantiated cells of pw_seq
 
 # Keep every cell that the RTL instantiates by name (u_* and the u_* inside g_addr and g_din),
 # because their sizes and delays are the design: the clock gate, the input and decode delay
 # cells, the address flops, the latches and the output drivers. Removing or resizing one of
 # them moves the pins' setup and hold or the strobe order.
 set kept [get_cells -quiet {u_* g_*}]
-puts "pw_seq: [llength $kept] hand-placed cells kept"
+puts "pw_seq: [llength $kept] instantiated cells kept"
 if { [llength $kept] != $::env(PW_KEPT_CELLS) } {
-  error "pw_seq: expected $::env(PW_KEPT_CELLS) hand-placed cells, found [llength $kept]"
+  error "pw_seq: expected $::env(PW_KEPT_CELLS) instantiated cells, found [llength $kept]"
 }
 set_dont_touch $kept
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Install what the Pinwake build and tests use on a fresh machine of this kind.
+# Pinwake build and test setup
 set -euo pipefail
 
 echo "setup: Debian packages"
