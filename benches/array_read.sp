@@ -1,20 +1,16 @@
 * Pinwake core read current
 
-* Row 15 lies farthest from the column periphery and columns 14 and 15 from the word-line
-* driver. Cell r15c15 holds 0 and pulls BL15, cell r15c14 holds 1 and pulls BLB14. The seven
-* replica cells on RWL pull RBL at the same time.
-
 * supply with 1 ohm in series, bench cells on their own supply
 vsup vsup 0 {vdd}
 rsup vsup vdd_core 1
 vbench vbench 0 {vdd}
 
-* word line 15 from a kit buffer, the others low
+* word line 15, the row farthest from the column periphery, from a kit buffer
 vwl wl_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xbwl wl15 wl_src vbench 0 sg13g2_buf_4
 xbrwl rwl wl_src vbench 0 sg13g2_buf_4
 
-* the two far bitlines through their own sources, the rest at the bench supply
+* far bitlines on their own sources, BL15 pulled by r15c15 and BLB14 by r15c14
 vbl15 bl15 0 {vdd}
 vblb14 blb14 0 {vdd}
 vrbl rbl 0 {vdd}

@@ -1,14 +1,15 @@
 * Pinwake RBL detector sweep
 
-* The detector of pw_rtim alone in a read: a DC sweep of RBL gives the detector's trip, and
-* RBL falling at the replica's slope gives the time from the trip to WLEN, the word line and
-* SAE. WLEN carries its 16 row drivers and wire; WLGO rises first and clears the latch.
 .include models.spice
 .include cells.spice
 
 vdd vdd 0 {vdd}
+
+* RBL falling at the replica's slope, after WLGO has cleared the latch
 vrbl rbl 0 dc {vdd} pwl(0 {vdd} 1n {vdd} '1n + 0.25n*vdd' 0)
 vwlgo wlgo 0 dc 0 pwl(0 0 0.2n 0 0.25n {vdd})
+
+* detector with the 16 row drivers and wires on WLEN
 xdet wlgo vdd rbl 0 rwl wlen sae vdd vdd 0 pw_rtim
 xrow0 vdd vdd wlen 0 wl0 vdd vdd 0 pw_wldrv
 xrow1 0 0 wlen 0 wl1 vdd vdd 0 pw_wldrv
