@@ -1,4 +1,4 @@
-"""Tests of tools/flow_report.py on the small reports in tests/cases/flow_report/."""
+"""Figures of the routed pw_seq, on small reports"""
 import subprocess
 import sys
 from pathlib import Path

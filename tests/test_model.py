@@ -1,4 +1,4 @@
-"""The timed model compiles cleanly in Icarus and behaves like the sequencer at its pins."""
+"""Timed model in Icarus"""
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Tests of tools/verilog2spice.py on the small netlists in tests/cases/verilog2spice/."""
+"""Gate-level Verilog to SPICE, on small netlists"""
 import os
 import subprocess
 import sys
