@@ -2,7 +2,7 @@
 
 # Take the output folder and k (replica cells on RWL) from make, which reads k from the array's generator
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set replica_on_rwl [expr {[info exists env(REPLICA_ON_RWL)] ? $env(REPLICA_ON_RWL) : 8}]
+set replica_on_rwl $env(REPLICA_ON_RWL)
 set rows 16
 set columns 16
 set rows_per_tie 4
