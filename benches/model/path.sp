@@ -65,6 +65,8 @@ ca_q1 a_q1 0 6f
 ca_q2 a_q2 0 6f
 ca_q3 a_q3 0 6f
 
+* charge tolerance under the nodes' own charge, as in the read bench
+.option chgtol=1e-15
 * start asleep: VDDP and the bitlines at 0 V, header off, clamps on, cells as preloaded
 .ic v(vdd_macro)={vdd} v(vdd_header)={vdd} v(vddp)=0 v(hdr_n)={vdd} v(hdr_n_in)={vdd} v(iso)={vdd} v(iso_in)={vdd}
 .tran 20p {tstop} 0 1n uic

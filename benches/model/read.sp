@@ -10,6 +10,8 @@
 .include array_ic.spice
 
 .option noopiter
+* charge tolerance under the nodes' own charge, as in the read bench
+.option chgtol=1e-15
 .tran 20p {tstop} 0 1n
 
 .control

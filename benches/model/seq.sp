@@ -46,6 +46,8 @@ ca_q2 a_q2 0 6f
 ca_q3 a_q3 0 6f
 
 .option noopiter
+* charge tolerance under the nodes' own charge, as in the read bench
+.option chgtol=1e-15
 .tran 20p {tstop} 0 1n
 
 .control
