@@ -96,7 +96,7 @@ build/seq/pw_seq_routed.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final
 # The testbench and reset test in Icarus, on pw_seq's RTL and netlist beside the timed model
 .PHONY: logic
 
-logic: seq
+logic: flow
 	python3 tools/logic_bench.py --out build/logic
 
 # drawn core

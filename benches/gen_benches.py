@@ -101,7 +101,8 @@ OPTION_LINE = ".option noopiter"
 # The default charge tolerance (1e-14 C) is ten times the charge of most nodes here, so the
 # truncation error never limits a step and steps of 0.2 ns cross the sense event. With the
 # detector's PMOS ten times too long, such a step left the run stopped with "timestep too
-# small". The read bench, which times the access to the picosecond, takes 1e-15 C.
+# small", and so did one sense run at fs. The read and sense benches, which time the access and
+# the differential, take 1e-15 C.
 CHARGE = "* charge tolerance under the nodes' own charge, so the truncation error sets the steps"
 CHARGE_LINE = ".option chgtol=1e-15"
 
@@ -174,7 +175,8 @@ def sense():
     saves = "\n".join("save " + " ".join(f"v(bl{i}) v(blb{i})" for i in range(k, k + 4)) for k in range(0, 16, 4))
     return SENSE.format(generated=GENERATED, word_lines=word_lines, bit_lines=bit_lines, columns=columns,
                         loads=loads, vectors=vectors, saves=saves, step=STEP, tran=SENSE_TRAN,
-                        options=SENSE_START, option_line=sense_start(bit_lines))
+                        options=SENSE_START, option_line=sense_start(bit_lines), charge=CHARGE,
+                        charge_line=CHARGE_LINE)
 
 
 SENSE = """* Pinwake sense bench
@@ -231,6 +233,8 @@ cisorows iso 0 2f
 
 {options}
 {option_line}
+{charge}
+{charge_line}
 {step}
 {tran}
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = "model/pinwake.sv"
-VIEWS = {"rtl": "rtl/pw_seq.sv", "netlist": "build/seq/pw_seq.v"}
+VIEWS = {"rtl": "rtl/pw_seq.sv", "netlist": "build/flow/results/ihp-sg13g2/pw_seq/base/6_final.v"}
 BENCHES = {
     "pw_logic_tb": ("benches/logic/pw_logic_tb.sv", ("checks", "mismatches"), "MISMATCH "),
     "pw_reset_tb": ("benches/logic/pw_reset_tb.sv", ("checks", "x_outputs"), "UNKNOWN "),
@@ -138,7 +138,7 @@ def simulate(bench, view, start, out, cells):
     files = [source, VIEWS[view], MODEL]
     for path in files:
         if not (ROOT / path).is_file():
-            raise LogicBenchError(f"{path} is missing (make seq writes the netlist)")
+            raise LogicBenchError(f"{path} is missing (make all writes it)")
     name = ".".join(part for part in (bench, view, start) if part)
     image = out / f"{name}.vvp"
 

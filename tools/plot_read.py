@@ -55,7 +55,7 @@ def plot_corners(args):
     root = Path(args.spec) / args.bench
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for index, corner in enumerate(CORNERS):
-        logs = sorted((root / corner).glob("**/post.log"))
+        logs = sorted([*root.glob(f"{corner}/post.log"), *root.glob(f"{corner}_sample_*/post.log")])
         if not logs:
             raise SystemExit(f"plot_read: no runs of {args.bench} at {corner} under {root}")
         values = [figures_of(log)[args.figure] for log in logs]
