@@ -6,7 +6,8 @@ reviewers, each looking for one kind of fault; the second was one reader working
 plan and the specification. A third review read the first cut's netlists, its read at tt and CI's
 log. No limit was eased. Each case below gives the test or run that shows its fix and the figure
 that run gives now. A figure names its run, and "extracted core" means the drawn pw_array with its
-extracted capacitance beside the schematic periphery.
+extracted capacitance beside the schematic periphery and the routed sequencer. The figures now are
+from CI's last run on a clean clone unless a row says otherwise.
 
 First round
 -----------
@@ -43,7 +44,7 @@ First round
      - RWL loaded like a word line, RBL with the same precharge, write-driver and SA loads, WLGO after
        PRE_N.
      - sense at every corner
-     - 301 mV at tt (sense, extracted core); 276 mV at ss (read, extracted core)
+     - 280 mV at tt by mean less 3 sigma (sense, extracted core); 282 mV at ss (read, extracted core)
    * - DR4
      - DOUT not held through a write: with SAE low the isolation is open and a driven bitline pulls
        SO to about 0.5 V.
@@ -77,20 +78,22 @@ First round
      - Detector threshold set by its NMOS; RWL loaded like a word line; k chosen against the row's
        statistic at sf with the swing at fs.
      - sense at every corner
-     - 233 mV at ss, the least corner, by mean less 3 sigma of 8 samples (sense, extracted core)
+     - 236 mV at ss, the least corner, by mean less 3 sigma of 8 samples (sense, extracted core)
    * - DR9
      - Reset skipped the wake sequence: a read 3 ns after the header turns on.
      - serious
      - Reset enters the wake sequence and READY rises as after a wake.
      - logic bench reset cases; wake, which starts from reset
-     - wake starts from reset and reads correctly (wake at tt); the logic bench is next work
+     - wake starts from reset and reads correctly (wake at every corner); the logic bench's resets in
+       the high and low phase of an access and while asleep, 0 mismatches, and the reset test, 0
+       unknown outputs (logic)
    * - DR10
      - DOUT left sleep in a random state: pw_dout on VDDP powers up at random.
      - serious
      - Latch forced to 0 and DOUT clamped while ISO; ISO held until VDDP settles; the two wakes read
        complementary words.
      - wake
-     - 32 of 32 bits at 0 before each first read; 11.94 ns to the first read (wake at tt)
+     - 32 of 32 bits at 0 before each first read; 11.98 ns to the first read (wake at tt)
    * - DR11
      - The swing was set by logic delay: 2.5 V/ns and 0.3 ns from detector to word line off give
        0.75 VDD.
@@ -98,7 +101,7 @@ First round
      - Cell current for about 1 V/ns with long-L access devices; WLEN straight from the latch into
        the row NAND3s; differential and swing budgeted at every corner.
      - read (bl_swing), sense (bl_diff)
-     - swing 0.285 VDD, differential 326 mV at SAE (read at tt, extracted core)
+     - swing 0.289 VDD, differential 332 mV at SAE (read at tt, extracted core)
    * - DR12
      - The simulation budget was 4 to 5 times low.
      - serious
@@ -112,19 +115,19 @@ First round
      - A static gate stops the clock at the pin, its enable changing only while CLK is low; wake
        starts from SLEEP's level.
      - leak, with CLK toggling at 100 MHz
-     - 21.2 nA a bit at ff, 1.32 V and 105 C with CLK running (leak, extracted core)
+     - 21.3 nA a bit at ff, 1.32 V and 105 C with CLK running (leak, extracted core)
    * - DR14
      - Read energy undercounted the sequencer: about 2.0 pJ.
      - serious
      - DIN flops on a clock gated by CS and WE, ADDR on one gated by CS; every clocked cell budgeted.
      - energy
-     - 2.50 pJ a read at tt, 0.70 on VDD and 1.80 on VDDP (energy, extracted core); not met, open
+     - 2.61 pJ a read at tt, 0.80 on VDD and 1.81 on VDDP (energy, extracted core); not met, open
    * - DR15
      - A length slip in the SAE driver could not fail a row.
      - moderate
      - The model-moving fault is a length slip in the RBL detector's input device.
      - the fault entry itself
-     - superseded by RV10: the slip goes on the detector's PMOS, planted with the model (next work)
+     - superseded by RV10: the slip is on the detector's PMOS
 
 Second round
 ------------
@@ -151,8 +154,9 @@ Second round
        corner as a row of the project's configuration. Once pw_seq is routed, its final netlist with
        extracted wires replaces the Yosys netlist in every macro bench, and the delay cells are kept
        through the flow.
-     - pattern (strobe_order); the routed netlist is listed as open
-     - least strobe margin 0.141 ns at tt (pattern, Yosys netlist); the routed netlist is next work
+     - pattern (strobe_order) on the routed netlist, every corner with two mismatch samples
+     - least strobe margin 0.119 ns over the eleven pattern runs, 0.181 ns at tt (pattern on the routed
+       pw_seq, extracted core); 65 instantiated cells kept through the flow
    * - SR2
      - The sense bench had no write drivers on its data bitlines, so they fell about 25% faster than
        in the macro while RBL kept its dummy write-driver load, and with one row driver both reads took
@@ -162,7 +166,7 @@ Second round
        reads a word from row 0 and then its complement from row 15, each differential taken with its
        expected sign.
      - sense
-     - 301 mV at tt, both reads with their expected sign (sense, extracted core)
+     - 280 mV at tt by mean less 3 sigma, both reads with their expected sign (sense, extracted core)
 
 Review of the first cut
 -----------------------
@@ -187,10 +191,12 @@ Review of the first cut
        sparse solver's pivots caused the slow runs (KLU now). The stops at a sense event came with
        pw_dout's FT, a floating node of about 1 fF kicked below VSS as SAE falls; a 2 fF MOS
        capacitor holds it, and 1e-17 F on every node (cshunt) carries the pattern runs that still
-       stopped. Both are in the design failures, with what is still open about the second.
+       stopped. The read, sense and model benches take a charge tolerance of 1e-15 C, which ended
+       the stops of a sense run at fs and of the read with the planted detector fault. All of this
+       is in the design failures.
      - pattern and sense at every corner and sample in CI, none cut at its limit
-     - every run that had stopped now finishes: the read at every corner (2.40 ns at sf), the sense
-       at every corner with its 8 samples (233 mV at ss by mean less 3 sigma) and the pattern at tt
+     - every run that had stopped now finishes: the read at every corner (2.42 ns at sf), the sense
+       at every corner with its 8 samples (236 mV at ss by mean less 3 sigma) and the pattern at tt
        and at sf with its 2 samples (256 of 256 bits, strobe margin at least 0.141 ns), extracted
        core
    * - RV2
@@ -200,14 +206,14 @@ Review of the first cut
      - A static CMOS detector on RBL that trips high, WLEN off within two gates of it and SAE within
        three, RWL falling with WLEN.
      - read (bl_swing), sense (bl_diff) at every corner
-     - swing 0.285 VDD at tt, 0.269 at ss, 0.294 at ff, 0.291 at sf, 0.276 at fs (read at the five
-       corners, extracted core); 301 mV at SAE at tt (sense)
+     - swing 0.289 VDD at tt, 0.273 at ss, 0.299 at ff, 0.295 at sf, 0.280 at fs (read at the five
+       corners, extracted core); 280 mV at SAE at tt by mean less 3 sigma (sense)
    * - RV3
      - RWL falling onto a fully discharged RBL drove it to -0.24 V.
      - moderate
      - RV2's loop ends RWL sooner after the trip; rbl_undershoot is a row of the project's own.
      - read prints RBL's lowest voltage at every corner
-     - -0.012 V at tt, +0.006 V at ss, -0.024 V at ff, -0.054 V at sf, +0.053 V at fs (read,
+     - -0.024 V at tt, -0.007 V at ss, -0.037 V at ff, -0.064 V at sf, +0.041 V at fs (read,
        extracted core)
    * - RV4
      - CLK to the word line took 1.3 ns at tt, and the input flops clocked 0.5 to 0.85 ns after the
@@ -216,8 +222,8 @@ Review of the first cut
      - One clock-gate level between CLK and every flop, input delay cells on ADDR and DIN, setup and
        hold measured at the pins.
      - pins bench at every corner and at ss -40 C
-     - hold 0.041 ns at tt and 0.139 ns at ss -40 C, setup at most 0.077 ns (pins); the table by
-       corner is in the datasheet
+     - hold 0.004 ns at tt and 0.103 ns at ss -40 C, setup at most 0.104 ns (pins, routed pw_seq);
+       the table by corner is in the datasheet
    * - RV5
      - Read energy 2.42 pJ at tt, 0.75 pJ of it in the sequencer's reset flops, clock gates and
        delay chain.
@@ -225,8 +231,8 @@ Review of the first cut
      - No reset where the data need none, one gate level, the smaller swing of RV2; the energy by
        supply and by block measured.
      - energy, with the energy by supply in the datasheet
-     - 2.50 pJ at tt (VDD 0.70, VDDP 1.80, energy on the extracted core); not met after four
-       attempts, open with its breakdown in the design failures
+     - 2.61 pJ at tt (VDD 0.80, VDDP 1.81, energy on the extracted core with the routed sequencer);
+       not met after four attempts, open with its breakdown in the design failures
    * - RV6
      - The review record was split over two files and two document folders.
      - minor
@@ -239,8 +245,8 @@ Review of the first cut
      - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
        by block (device counts in the README).
      - CI's time on a clean clone
-     - 37 minutes and 271 CPU minutes on a clean clone (limit 200; 34 and 243 in an earlier run,
-       159 of them in the eleven pattern runs of 12 to 21 minutes); not met, open
+     - 41 minutes and 279 CPU minutes on a clean clone (limit 200), 162 of them in the eleven
+       pattern runs of 12 to 20 minutes; not met, open
    * - RV8
      - A ratioed detector trips at about 0.74 VDD at sf -40 C and 0.47 VDD at fs 105 C, so no k
        meets both the differential and the swing.
@@ -261,12 +267,12 @@ Review of the first cut
      - moderate
      - The planted slip goes on the detector's PMOS (ten times its length); the fault entry comes
        with the model.
-     - a scratch run of the slip at tt
-     - swing 0.878 VDD, access 2.66 ns at tt with L = 1.3 um (read on a scratch copy, schematic
-       core), so bl_swing fails
+     - the detector_length fault entry (read at every corner); the model bench on a patched copy
+     - caught by bl_swing: 0.74 to 0.83 VDD at the five corners, access 2.74 ns at tt (read, extracted
+       core); the model's access moves from 1.93 to 2.74 ns at tt (model bench on a patched copy)
    * - RV11
      - Input hold is worst at ss, not ff: 0.15 ns at ff scales to about 0.38 ns at ss.
      - serious
      - Setup and hold measured at every corner and at ss -40 C, a table by corner in the datasheet.
      - pins bench at every corner and at ss -40 C
-     - hold 0.139 ns at ss -40 C, the worst case (pins)
+     - hold 0.103 ns at ss -40 C, the worst case, setup at most 0.104 ns (pins, routed pw_seq)

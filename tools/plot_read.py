@@ -61,12 +61,14 @@ def plot_corners(args):
         values = [figures_of(log)[args.figure] for log in logs]
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else 0.0
-        axis.scatter([index] * len(values), values, s=10, color="tab:blue", alpha=0.6)
-        axis.bar(index, mean - 3 * sigma, width=0.5, color="tab:orange", alpha=0.5)
+        axis.scatter([index] * len(values), values, s=10, color="tab:blue", alpha=0.6,
+                     label="samples" if index == 0 else None)
+        axis.bar(index, mean - 3 * sigma, width=0.5, color="tab:orange", alpha=0.5,
+                 label="mean less 3 sigma" if index == 0 else None)
         print(f"plot_read: {corner} {len(values)} runs, mean {mean:.1f}, less 3 sigma {mean - 3 * sigma:.1f}")
     if args.limit is not None:
         axis.axhline(args.limit, color="tab:red", linewidth=1, label=f"limit {args.limit:g}")
-        axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="lower right")
     axis.set_xticks(range(len(CORNERS)), [CORNER_NAMES[c] for c in CORNERS], fontsize=7)
     axis.set_ylabel(args.label)
     axis.set_ylim(bottom=0)

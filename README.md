@@ -32,42 +32,61 @@ RBL down, and when RBL crosses the detector's threshold, a latch in pw_rtim ends
 fires the sense amplifiers. The output latch takes only a resolved read, so DOUT holds through writes
 and idle cycles. At the falling edge WLGO falls, and precharge returns once the word lines are off.
 
+## Views
+
+| view | where | what it is |
+|---|---|---|
+| transistors | cells/*.sch, macro/*.spice | the leaf cells in xschem and the levels above in SPICE |
+| drawn core | layout/pw_array.tcl | pw_array drawn in Magic and extracted (capacitance only) for every macro bench |
+| sequencer | rtl/pw_seq.sv, flow/ | SystemVerilog on kit cells, placed and routed by the kit's stock OpenROAD flow (`make flow`); its routed netlist, with each net's wire capacitance lumped, is pw_seq in every macro bench |
+| timed model | model/pinwake.sv | the macro's pins with their delays as parameters, for the chip's logic simulation; the model bench gives the delays at each corner |
+
 ## Results
 
-Every macro bench simulates the drawn core, pw_array with its replica column, as Magic extracts it
-(capacitance only), beside the transistor-level schematic of the periphery and the sequencer's
-netlist of kit cells. The figures below are from `signoff sim` runs of this tree, one bench over its
-corners at a time (for example `signoff sim signoff/pinwake.toml read --samples 0`, or
-`--samples 8` for the sense bench); CI's run, `signoff run signoff/pinwake.toml`, repeats them with
-every mismatch sample and leaves its figures in build/signoff/pinwake/report.json.
+Every macro bench simulates the drawn core as Magic extracts it (capacitance only), beside the
+transistor-level schematics of the periphery and the routed sequencer. The figures below are from
+CI's run of this tree on a clean clone (`signoff run signoff/pinwake.toml` and `signoff run
+signoff/pw_array.toml`, every mismatch sample included), which leaves them in
+build/signoff/NAME/report.json. Times are in ns.
 
 | row | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: pattern on the full array, bits | 256 | 256 | | | 256, 256, 256 | | met where run (tt, and sf with 2 samples); the other samples run in CI |
-| read_access: clock edge to the slowest DOUT, ns | at most 5.0 | 1.93 | 3.13 | 1.27 | 2.40 | 1.73 | met |
-| read_access_tt (stretch), ns | at most 3.0 at tt | 1.93 | | | | | met |
-| bl_diff: differential at SAE, mean less 3 sigma of 8 samples, mV | at least 100 | 278 | 233 | 316 | 248 | 293 | met |
-| bl_swing: largest bitline swing in a read, VDD | at most 0.45 | 0.285 | 0.269 | 0.294 | 0.291 | 0.276 | met |
-| wake_time: wake edge to the first correct read, ns | at most 20 | 11.9 | 13.1 | 11.3 | 12.4 | 11.7 | met |
+| function_tt and function: pattern on the whole array, bits (nominal, and 2 mismatch samples a corner) | 256 | 256 | 256 | 256 | 256 | 256 | met |
+| read_access: clock edge to the slowest DOUT | at most 5.0 | 1.94 | 3.12 | 1.28 | 2.42 | 1.74 | met |
+| read_access_tt (stretch) | at most 3.0 at tt | 1.94 | | | | | met |
+| bl_diff: differential at SAE, mean less 3 sigma of 8 samples, mV | at least 100 | 280 | 236 | 319 | 250 | 296 | met |
+| bl_swing: largest bitline swing in a read, VDD | at most 0.45 | 0.289 | 0.273 | 0.299 | 0.295 | 0.280 | met |
+| wake_time: wake edge to the first correct read | at most 20 | 12.0 | 13.2 | 11.3 | 12.5 | 11.8 | met |
 | wake_retained, bits | 256 | 256 | 256 | 256 | 256 | 256 | met |
-| sleep_leakage at ff, 1.32 V, 105 C, nA a bit | at most 25 | | | 21.2 | | | met |
-| read_energy at tt, 100 MHz, pJ (VDD + VDDP) | at most 2.0 | 2.50 (0.70 + 1.80) | | | | | not met (signoff/pending) |
-| strobe_order, ns (the project's own) | at least 0.05 | 0.141 | | | 0.165 | | met where run |
-| dout_hold, bits (the project's own) | 256 | 256 | | | 256 | | met where run |
-| wordline_glitch, V (the project's own) | at most 0.2 | 0.004 | | | 0.004 | | met where run |
+| sleep_leakage at ff, 1.32 V, 105 C, nA a bit | at most 25 | | | 21.3 | | | met |
+| read_energy at tt, 100 MHz, pJ (VDD + VDDP) | at most 2.0 | 2.61 (0.80 + 1.81) | | | | | not met (signoff/pending) |
+| model_access: the timed model's read access against the extracted macro's, % | at most 10 | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 | met |
+| logic_bench, logic_checks, logic_reset: mismatches, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 60,502, 0 | | | | | met |
+| flow_routed, flow_derate: route violations, derate % | 0, at least 5 | 0, 5 | | | | | met |
+| setup and hold slack of the routed pw_seq at the slow and fast Liberty | at least 0 | slow 0.000 and 0.026, fast 0.000 and 0.091 | | | | | met |
+| strobe_order on the routed pw_seq, least over the samples (the project's own) | at least 0.05 | 0.181 | 0.309 | 0.119 | 0.241 | 0.154 | met |
+| dout_hold, bits (the project's own) | 256 | 256 | 256 | 256 | 256 | 256 | met |
+| wordline_glitch, V (the project's own) | at most 0.2 | 0.004 | 0.003 | 0.006 | 0.004 | 0.005 | met |
 | dout_cleared, bits (the project's own) | 32 | 32 | 32 | 32 | 32 | 32 | met |
-| rbl_undershoot: RBL's lowest level in a read, V (the project's own) | at least -0.1 | -0.013 | +0.006 | -0.024 | -0.056 | +0.053 | met |
-| pin_setup and pin_hold at the pins, ns (the project's own) | at most 0.3 and 0.15 | 0.042, 0.041 | 0.077, 0.061 | 0.036, 0.045 | 0.000, 0.088 | 0.064, 0.045 | met; at ss -40 C 0.000, 0.139 |
-| far_read_current of the core alone, uA (pw_array's own) | at least 10 | 20.0 | 10.3 | 35.1 | 16.0 | 21.5 | met |
+| rbl_undershoot: RBL's lowest level in a read, V (the project's own) | at least -0.1 | -0.024 | -0.007 | -0.037 | -0.064 | +0.041 | met |
+| pin_setup and pin_hold at the pins (the project's own) | at most 0.3 and 0.15 | 0.058, 0.004 | 0.104, 0.049 | 0.057, 0.006 | 0.068, 0.074 | 0.082, 0.000 | met; at ss -40 C 0.065, 0.103 |
+| pin_control, wrong outcomes of CS, WE, SLEEP (the project's own) | 0 | 0 | 0 | 0 | 0 | 0 | met, and 0 at ss -40 C |
+| far_read_current of the core alone, uA (pw_array's own) | at least 10 | 20.0 | 10.2 | 35.1 | 16.0 | 21.5 | met |
+| replica_ratio: replica column's current over a far cell's (pw_array's own) | at least 6.5 | 6.99 | 7.03 | 6.91 | 7.01 | 7.00 | met |
 
-The model, the logic bench and the flow (model_access, logic_bench, logic_checks, logic_reset and
-the flow's six rows) are not built yet and stand in signoff/pending with the read energy. The read
-energy is over its limit after four recorded attempts; the design failures give its breakdown.
+The setup slacks of 0.000 are latches that borrow time by design; their real margin shows further
+along the path. The read energy is over its limit after four recorded attempts, and the design
+failures give its breakdown by device.
 
-The drawn core (`make layout`, layout/pw_array.tcl) measures 2,149 um2 over its bounding box, and
-the bitcell 2.94 x 2.33 um (6.85 um2). signoff/pw_array.toml signs the core off on its own: DRC with
-no error, LVS matched, and the far cell's read current through the extracted bitline at every corner
-(10.3 uA at ss against 10 uA).
+Four planted faults, each a patch applied to a copy, are caught: the replica cells' storage tied the
+wrong way (replica_ratio), a ten-times length slip on the detector's PMOS (bl_swing, 0.74 to 0.83 VDD
+at the five corners, and the model's access moves from 1.93 to 2.74 ns at tt), a mirrored row of the
+core (LVS), and READY one cycle early after a wake (logic_bench).
+
+The drawn core measures 2,149 um2 over its bounding box and the bitcell 2.94 x 2.33 um (6.85 um2).
+The whole macro comes to about 7,500 um2 by estimate (`make area`: the core, the routed sequencer's
+cells at 70% utilisation, and the undrawn periphery from its devices). signoff/pw_array.toml signs
+the core off on its own: DRC with no error, LVS matched, and its read currents at every corner.
 
 ## Commands
 
@@ -82,8 +101,11 @@ On a fresh machine of the project's kind (Debian with the EDA tools and the IHP 
 (macro/gen_array.py, macro/gen_pinwake.py, benches/gen_benches.py); the files they write say so.
 `make layout` draws the core and writes build/layout/pw_array.gds. `make crossings` runs each
 block's shortest bench once at the crossings of the specification's ranges (slow and cold, fast and
-hot at low supply, passives against transistors), outside CI; the design's results there are in
-doc/crossings.md.
+hot at low supply, passives against transistors), outside CI; the document Crossings gives the
+design's results there. `make flow` runs the sequencer through the kit's ORFS flow and writes its
+routed netlist as SPICE, `make logic` runs the logic testbench and the reset test, and `make area`
+prints the area estimate. `signoff sim signoff/pinwake.toml model --corner tt --samples 0` runs
+the model bench at one corner.
 
 `signoff` is a tool that the project needs: it runs the benches over the specification's corners and
 mismatch and judges each figure against the locked limits. Its last line decides. Only SIGNOFF PASS
@@ -92,34 +114,38 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/
 ## Simulation time
 
 Every simulation runs on one thread with KLU and Gear integration, ngspice's default tolerances and
-a step ceiling of its own; the macro benches add 1e-17 F on every node (cshunt) against the runs
-that stopped with "timestep too small" (see the design failures). The whole-macro benches start from the periphery's own reset and find
-their operating point by gmin stepping; the read path alone starts without one, from its supplies,
-precharged bitlines and cells. CI's last run on a clean clone took 37 minutes on 8 cores and 271 CPU
-minutes in all (`time bash .ci/run`: real 37m21s, user 270m2s, sys 0m35s), against the
-project's 200; an earlier run of the same benches took 34 minutes and 243 CPU minutes, 159 of
-them in the pattern's eleven runs. The table gives one run of each bench at tt from the
-`signoff sim` runs above, made while six to eight simulations shared the cores; a run takes one
-core, so its wall time is its CPU time.
+a step ceiling of its own. The macro benches add 1e-17 F on every node (cshunt), and the read,
+sense and model benches take a charge tolerance of 1e-15 C, against the runs that stopped with
+"timestep too small" (see the design failures). The whole-macro benches start from the periphery's
+own reset and find their operating point by gmin stepping. The read path alone starts without one,
+from its supplies, precharged bitlines and cells.
+
+CI's last run on a clean clone took 41 minutes on 8 cores and 279 CPU minutes in all (`time bash
+.ci/run`: real 41m11s, user 277m51s, sys 0m48s), against the project's 200 CPU minutes, and the pattern's eleven runs took 162
+of them. The table gives one run of each bench at tt in that run, with eight runs sharing the
+cores. A run takes one core, so its wall time is its CPU time.
 
 | bench | what it runs | runs in CI | time of one run at tt |
 |---|---|---|---|
-| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 11 | 804 s |
-| read | a read and its complement, 35 ns | 5, and 5 more with the planted replica fault | 138 s |
-| sense | the read path alone, two reads, 19 ns | 40 (8 samples a corner) | 33 s |
-| wake | two sleeps and wakes with a read after each, 85 ns | 5 | 227 s |
-| leak | asleep with the clock running, 205 ns | 1 (at ff, 1.32 V, 105 C) | 196 s at ff |
-| energy | eight reads at 100 MHz, 95 ns | 1 | 286 s |
-| pins | ADDR, DIN, CS, WE and SLEEP moved around the edge, 88.5 ns | 6 (and ss at -40 C) | 118 s |
-| array_read | the core alone, a far cell's read current, 4 ns | 5 | 16 s |
+| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 11 | 692 s |
+| read | a read and its complement, 35 ns | 5, and 5 more with the planted detector fault | 169 s |
+| sense | the read path alone, two reads, 19 ns | 40 (8 samples a corner) | 43 s |
+| wake | two sleeps and wakes with a read after each, 85 ns | 5 | 214 s |
+| leak | asleep with the clock running, 205 ns | 1 (at ff, 1.32 V, 105 C) | 169 s at ff |
+| energy | eight reads at 100 MHz, 95 ns | 1 | 294 s |
+| pins | ADDR, DIN, CS, WE and SLEEP moved around the edge, 88.5 ns | 6 (and ss at -40 C) | 120 s |
+| model | the sequencer (26 s), the read path from a sleep (42 s) and the whole macro's read (143 s), then the model in Icarus | 5 | 211 s |
+| logic | the logic testbench and the reset test in Icarus, on the RTL and the routed netlist | 1 | 2 s |
+| flow | OpenSTA on the routed pw_seq at the slow and fast Liberty (the flow itself runs in `make all`, 45 s) | 1 | 1 s |
+| array_read | the core alone, the far cells' and the replica column's read current, 4 ns | 5, and 5 more with the planted replica fault | 9 s |
 
-A whole-macro bench simulates 3,583 devices, and every one costs about the same at each Newton
+A whole-macro bench simulates 3,591 devices, and every one costs about the same at each Newton
 iteration, so a block's share of a run follows its device count.
 
 | block | devices | share of a pattern run |
 |---|---|---|
-| pw_array, 256 cells and 16 replica cells (extracted) | 1,632 | 46% |
-| pw_seq, the sequencer in kit cells | 944 | 26% |
+| pw_array, 256 cells and 16 replica cells (extracted) | 1,632 | 45% |
+| pw_seq, the routed sequencer in kit cells | 952 | 27% |
 | 16 pw_colio (precharge, write driver, sense amplifier, output latch) | 640 | 18% |
 | pw_decoder | 200 | 6% |
 | bench pin buffers and output loads | 134 | 4% |
@@ -132,8 +158,10 @@ iteration, so a block's share of a run follows its device count.
 | cells/ | leaf cells in xschem (symbols generated by tools/mksym.py) |
 | layout/pw_array.tcl | the core drawn in Magic: bitcell, replica cell, ties and the array |
 | macro/ | the levels above in SPICE: array, column periphery, decoder, top |
-| rtl/pw_seq.sv | the sequencer, mapped to kit cells by tools/synth_seq.tcl and tools/verilog2spice.py |
-| benches/ | ngspice decks; tools/stimulus.py writes their sources and expected words, tools/measure.py their figures |
-| signoff/ | the locked limits, the configuration and the open items |
+| rtl/pw_seq.sv | the sequencer, run through the kit's ORFS flow by flow/run.sh and written as SPICE by tools/verilog2spice.py |
+| flow/ | the flow's configuration, constraints, kept cells and sign-off timing script |
+| model/pinwake.sv | the timed model of the macro's pins |
+| benches/ | ngspice decks, the model bench's decks and Icarus bench (benches/model/), the logic testbenches (benches/logic/); tools/stimulus.py writes the decks' sources and expected words, tools/measure.py their figures |
+| signoff/ | the locked limits, the configurations and the open items |
 | tests/ | tests of the project's own scripts, their inputs, and planted faults |
 | doc/ | datasheet, design review record, design failures, plots |

@@ -1,138 +1,185 @@
 # Pinwake datasheet
 
-Pinwake is a 16-word by 16-bit synchronous SRAM on IHP SG13G2 sg13_lv devices, with one supply from
-1.08 to 1.32 V and a power-gated periphery. Every figure below comes from transistor-level simulation
-in ngspice of the drawn core as extracted (capacitance only) beside the schematic of the periphery,
-and names its run.
+Pinwake is a 256-bit synchronous SRAM macro, 16 words of 16 bits, on the IHP SG13G2 PDK's sg13_lv
+devices. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C with a 100 MHz clock. Its
+periphery sits behind a PMOS header that SLEEP opens between bursts, while the array keeps its data. A replica bitline times sense enable and ends a pulsed word line, so the
+bitlines swing less than a third of the supply and the read timing follows the cells over corners.
+
+Every figure below comes from ngspice at the transistor level: the drawn core as extracted
+(capacitance only), the periphery from its schematics, and the sequencer from its routed netlist
+with each net's wire capacitance. Each figure names the bench that made it. The timed model's
+figures come from Icarus Verilog and say so.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| CLK | in | clock, 100 MHz; an access starts at the rising edge; it may run during sleep |
-| RST_N | in | asynchronous reset, active low; the macro then wakes as after a sleep, and READY rises after the first edge |
+| CLK | in | clock, 100 MHz. An access starts at the rising edge. CLK may run during sleep. |
+| RST_N | in | asynchronous reset, active low. The macro then wakes as after a sleep, and READY rises after the first edge. |
 | CS, WE | in | sampled at a rising edge with READY high and SLEEP low: CS=1 WE=0 reads, CS=1 WE=1 writes, CS=0 idles |
 | ADDR[3:0] | in | word address, sampled at the rising edge |
 | DIN[15:0] | in | write data, sampled at the rising edge |
-| SLEEP | in | 1: no access from the edge that sees it, the periphery powers down after that cycle; 0: wake |
+| SLEEP | in | 1: no access from the edge that sees it, and the periphery powers down after that cycle. 0: wake. |
 | READY | out | 1 when an access at the next rising edge will be accepted |
-| DOUT[15:0] | out | read data, valid t_access after the edge and held until the next read; 0 in sleep and after a wake until the first read |
+| DOUT[15:0] | out | read data, valid t_access after the edge and held until the next read. 0 in sleep and after a wake until the first read. |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
 
 An access is accepted at a rising edge where CS is high, READY was high before the edge and SLEEP is
 low. A read's data appears t_access after the edge and holds through writes, idle cycles and
-precharge. A write takes effect within the cycle; the word line and the write drivers are on from
-about 1 ns after the edge until the falling edge.
+precharge. A write takes effect within the cycle. Its word line and write drivers are on from about
+1 ns after the edge until the falling edge. You can follow any access with any other at the next
+edge, a read of the word just written included.
 
-SLEEP high at an edge drops READY, clamps the periphery's outputs (ISO) and, at the next edge, opens
-the header and stops the clock inside the macro, so nothing toggles while asleep. SLEEP low turns the
-header on at once, before any edge. The first edge after that (the wake edge) raises READY, ISO is
-released at the following falling edge, and the next edge takes the first access. An access at a sleep
-or a wake edge is ignored. The array keeps its data throughout.
+Raise SLEEP before an edge to power the periphery down. That edge drops READY and, at its falling
+edge, clamps the word lines and DOUT (ISO). The next edge opens the header and stops the clock inside
+the macro, so nothing toggles while it sleeps. Lower SLEEP to wake it: the header turns on at once,
+before any edge. The first edge after that (the wake edge) raises READY, ISO is released at the
+following falling edge, and the next edge takes the first access. An access offered at a sleep or a
+wake edge is ignored. The array keeps its data throughout.
 
-ADDR, DIN, CS, WE and SLEEP pass a delay cell on their way to flops and latches behind one clock
-gate, so that their hold time at the pins stays short. The table gives setup and hold at the pins
-by corner from the pins bench, which moves ADDR around the edge in steps of 35 ps and DIN in steps
-of 12.5 ps. A setup of 0 means that a move at the edge itself is still taken.
+RST_N low puts the macro into the same wake sequence from any state, with precharge on and DOUT at
+0. READY rises after the first edge with RST_N high.
 
-| corner | ADDR setup | ADDR hold | DIN setup | DIN hold | CS, WE, SLEEP |
-|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.000 | 0.041 | 0.042 | 0.025 | right outcome with moves 0.3 ns before and 0.15 ns after the edge |
-| ss, 1.08 V, 105 C | 0.000 | 0.061 | 0.077 | 0.040 | as tt |
-| ff, 1.32 V, -40 C | 0.000 | 0.045 | 0.036 | 0.002 | as tt |
-| sf, 1.08 V, -40 C | 0.000 | 0.065 | 0.000 | 0.088 | as tt |
-| fs, 1.32 V, 105 C | 0.000 | 0.045 | 0.064 | 0.000 | as tt |
-| ss, 1.08 V, -40 C | 0.000 | 0.059 | 0.000 | 0.139 | as tt |
+## Timing
 
-Times are in ns (`signoff sim signoff/pinwake.toml pins --samples 0`, schematic; the pins bench
-simulates the sequencer with the decoder and the loads that its outputs drive, no array). Setup is at
-most 0.3 ns and hold at most 0.15 ns at every corner; hold is longest at ss and -40 C.
+ADDR, DIN, CS, WE and SLEEP pass a kit delay cell on their way to flops and latches behind one clock
+gate, so that their hold at the pins stays short. The pins bench moves ADDR in steps of 35 ps and
+DIN in steps of 12.5 ps around the edge, and moves CS, WE and SLEEP 0.3 ns before the edge and
+within 0.15 ns after it. A setup of 0 means that a move at the edge itself is still taken.
 
-![Read cycle at tt](img/read_tt.png)
+| corner | ADDR setup | ADDR hold | DIN setup | DIN hold | clock to DOUT (t_access) | wake edge to data | clock to READY |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.057 | 0.000 | 0.058 | 0.004 | 1.94 | 12.0 | 0.45 |
+| ss, 1.08 V, 105 C | 0.104 | 0.000 | 0.090 | 0.049 | 3.12 | 13.2 | 0.72 |
+| ff, 1.32 V, -40 C | 0.057 | 0.000 | 0.033 | 0.006 | 1.28 | 11.3 | 0.30 |
+| sf, 1.08 V, -40 C | 0.068 | 0.040 | 0.016 | 0.074 | 2.42 | 12.5 | 0.56 |
+| fs, 1.32 V, 105 C | 0.055 | 0.000 | 0.082 | 0.000 | 1.74 | 11.8 | 0.40 |
+| ss, 1.08 V, -40 C | 0.065 | 0.000 | 0.000 | 0.103 | | | |
 
-The plot shows the second read of the read bench at tt: the word line and RWL rise about 1 ns after
-the edge, RBL falls to the detector's threshold, SAE fires and DOUT follows (read bench, made before
-the core was drawn, on the schematic).
+Times are in ns. Setup and hold come from the pins bench (the routed sequencer with the decoder and
+the loads that its outputs drive, no array), clock to DOUT from the read bench, wake from the wake
+bench (both with the extracted core), and clock to READY from the model bench's sequencer deck. CS,
+WE and SLEEP give the right outcome at every corner with their moves at 0.3 ns before and within
+0.15 ns after the edge. CI's run of `signoff run signoff/pinwake.toml` on this tree made every
+figure here.
+
+Setup is at most 0.3 ns and hold at most 0.15 ns at every corner. Hold is longest at ss and -40 C,
+where the clock gate's insertion is longest. Read access is from the clock pin to the slowest DOUT
+at 50%, with every DOUT loaded by 10 fF and a kit inverter. Wake is from the wake edge to the first
+read's slowest DOUT. READY follows an edge by T_CLK_READY of the timed model below.
 
 ## Figures
 
-| figure | tt | ss | ff | sf | fs | limit | run |
+| figure | tt | ss | ff | sf | fs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| read access, clock pin to the slowest DOUT at 50% (ns) | 1.93 | 3.13 | 1.27 | 2.40 | 1.73 | at most 5.0 | read |
-| bitline differential at SAE, mean less 3 sigma of 8 mismatch samples (mV) | 278 | 233 | 316 | 248 | 293 | at least 100 | sense |
-| largest bitline swing in a read (VDD) | 0.285 | 0.269 | 0.294 | 0.291 | 0.276 | at most 0.45 | read |
-| wake edge to the first correct read (ns) | 11.9 | 13.1 | 11.3 | 12.4 | 11.7 | at most 20 | wake |
-| read energy, average of eight reads at 100 MHz (pJ): VDD + VDDP | 0.70 + 1.80 = 2.50 | | | | | at most 2.0 | energy |
-| sleep current of the whole macro (nA a bit) | | | 21.2 at 1.32 V, 105 C | | | at most 25 | leak |
+| pattern on the whole array, bits right (nominal and 2 mismatch samples) | 256 | 256 | 256 | 256 | 256 | 256 | pattern |
+| read access, clock pin to the slowest DOUT at 50% (ns) | 1.94 | 3.12 | 1.28 | 2.42 | 1.74 | at most 5.0 | read |
+| bitline differential at SAE, mean less 3 sigma of 8 mismatch samples (mV) | 280 | 236 | 319 | 250 | 296 | at least 100 | sense |
+| largest bitline swing in a read (VDD) | 0.289 | 0.273 | 0.299 | 0.295 | 0.280 | at most 0.45 | read |
+| RBL's lowest level in a read (V) | -0.024 | -0.007 | -0.037 | -0.064 | +0.041 | at least -0.1 | read |
+| wake edge to the first correct read (ns) | 12.0 | 13.2 | 11.3 | 12.5 | 11.8 | at most 20 | wake |
+| bits retained through two sleeps | 256 | 256 | 256 | 256 | 256 | 256 | wake |
+| sleep current of the whole macro (nA a bit) | | | 21.3 at 1.32 V, 105 C | | | at most 25 | leak |
+| read energy, average of eight reads at 100 MHz (pJ): VDD + VDDP | 0.80 + 1.81 = 2.61 | | | | | at most 2.0 | energy |
+| least strobe margin of the sequencer over the pattern (ns) | 0.181 | 0.309 | 0.119 | 0.241 | 0.154 | at least 0.05 | pattern |
+| highest unselected word line (V) | 0.004 | 0.003 | 0.006 | 0.004 | 0.005 | at most 0.2 | pattern |
+| model's read access against the whole macro's (%) | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 | at most 10 | model |
 
-Each figure is from a `signoff sim` run of its bench over the five corners on this tree, with the
-drawn core extracted (capacitance only) and the periphery from its schematic.
+Every bench that holds the array simulates the drawn core as extracted. The periphery comes from its
+schematics and the sequencer from its routed netlist.
 
-Corners: tt 1.20 V 27 C; ss 1.08 V 105 C; ff 1.32 V -40 C; sf 1.08 V -40 C; fs 1.32 V 105 C. The
+Corners: tt 1.20 V 27 C, ss 1.08 V 105 C, ff 1.32 V -40 C, sf 1.08 V -40 C, fs 1.32 V 105 C. The
 sleep current is taken at ff, 1.32 V and 105 C. The read energy is the average of eight reads of
-varied words at 100 MHz and tt, from both supplies: VDD feeds the array and the sequencer, VDDP the
-periphery behind the header.
+varied words at 100 MHz and tt, from both supplies: VDD feeds the array, the replica column and the
+sequencer, VDDP the periphery behind the header.
+
+![Read at tt and ss](img/read_tt_ss.png)
+
+A read of word 6 after word 9 at tt and at ss (read bench, extracted core). The word line and RWL
+rise with WLGO, RBL falls to the detector's threshold, the word lines end and SAE fires, and DOUT0
+falls about 0.2 ns later. The bitlines stop below a third of the supply.
+
+![Bitline differential by corner](img/bl_diff.png)
+
+The least differential over all 16 columns and both data values of the sense bench's two reads,
+for each of eight mismatch samples a corner (dots), and their mean less three standard deviations
+(bars), which the specification holds to at least 100 mV (sense bench, extracted core).
+
+![Read energy by supply](img/energy.png)
+
+The read energy at tt by supply (energy bench, extracted core).
 
 ## Timed model
 
 model/pinwake.sv is a timed SystemVerilog model of the macro's pins for the chip's logic simulation.
 You instantiate it as `pinwake` with the pins above (no supplies) and, for a corner other than tt,
-its delays from the table below. It follows the sequencer cycle for cycle: an access is taken at a
-rising edge only with CS high, READY high before the edge and SLEEP low; READY falls after an edge
+its delays from the table below. It follows the sequencer cycle for cycle. An access is taken at a
+rising edge only with CS high, READY high before the edge and SLEEP low. READY falls after an edge
 that sees SLEEP, the clock stops one edge later, and READY rises after the first edge that sees
-SLEEP low, so the first access is taken at the edge after the wake edge. RST_N low acts like a wake.
-A read drives DOUT to X at its edge and to the word T_CLK_WLGO + T_WLGO_SAE + T_SAE_DOUT after it.
-DOUT holds through writes and idle cycles, and is 0 from the falling edge after a sleep edge, in
-reset, and after a wake until the first read.
+SLEEP low, so the first access is taken at the edge after the wake edge. RST_N low acts like a
+wake. A read drives DOUT to X at its edge and to the word T_CLK_WLGO + T_WLGO_SAE + T_SAE_DOUT
+after it. DOUT holds through writes and idle cycles, and is 0 from the falling edge after a sleep
+edge, in reset, and after a wake until the first read.
 
-At every edge the macro takes, the model checks setup and hold of CS, WE and SLEEP, of ADDR for an
-access and of DIN for a write. A violation prints the pin and the time, and puts X on DOUT for a
+At every edge that the macro takes, the model checks setup and hold of CS, WE and SLEEP, of ADDR for
+an access and of DIN for a write. A violation prints the pin and the time, and puts X on DOUT for a
 read or into the word for a write. An access taken less than T_WAKE after the header turns on is
 treated the same way. Icarus Verilog 13 compiles the model with `iverilog -g2012 -Wall` and no
 warning.
 
 | parameter (ns) | meaning | default |
 |---|---|---|
-| T_CLK_WLGO | clock pin to WLGO at pw_rtim | 0.777 |
-| T_WLGO_SAE | WLGO through the word line and the replica loop to SAE | 0.915 |
-| T_SAE_DOUT | SAE to the slowest DOUT at 50%, 10 fF and a kit inverter | 0.238 |
+| T_CLK_WLGO | clock pin to WLGO at pw_rtim | 0.775 |
+| T_WLGO_SAE | WLGO through the word line and the replica loop to SAE | 0.927 |
+| T_SAE_DOUT | SAE to the slowest DOUT at 50%, 10 fF and a kit inverter | 0.233 |
 | T_SETUP, T_HOLD | setup and hold of every input at the clock pin | 0.300, 0.150 |
-| T_CLK_READY | clock pin to READY | 0.472 |
-| T_WAKE | header on to VDDP within 5% of VDD | 0.583 |
+| T_CLK_READY | clock pin to READY | 0.453 |
+| T_WAKE | header on to VDDP within 5% of VDD | 0.573 |
 
 The defaults are the tt figures. The model bench (`signoff sim signoff/pinwake.toml model --corner
-CORNER --samples 0`) gives the delays at each corner from three ngspice decks: the sequencer with
-its decoder, pw_rtim, precharge and write-driver loads (schematic); the read path with the header,
-the extracted core, decoder, pw_rtim and all 16 columns with their output loads, from a discharged
+CORNER --samples 0`) takes the delays at each corner from three ngspice decks: the routed sequencer
+with its decoder, pw_rtim, precharge and write-driver loads; the read path with the header, the
+extracted core, the decoder, pw_rtim and all 16 columns with their output loads, from a discharged
 VDDP; and the whole macro reading one word on the extracted core. It writes the delays into the
 model, times the model's read in Icarus, and compares it with the whole macro's read. T_SETUP and
-T_HOLD are the guaranteed limits above, not a corner's figure. Every figure in the next table is
-from one such run at its corner on this tree (schematic periphery, extracted core; the model's
-access from Icarus).
+T_HOLD are the limits that the pins bench holds at every corner, not a corner's figure.
 
 | figure (ns) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_CLK_WLGO | 0.777 | 1.255 | 0.516 | 0.995 | 0.670 |
-| T_WLGO_SAE | 0.915 | 1.480 | 0.601 | 1.101 | 0.849 |
-| T_SAE_DOUT | 0.238 | 0.386 | 0.155 | 0.298 | 0.211 |
-| T_CLK_READY | 0.472 | 0.741 | 0.311 | 0.581 | 0.424 |
-| T_WAKE | 0.583 | 0.855 | 0.405 | 0.775 | 0.508 |
-| read access of the model | 1.930 | 3.121 | 1.273 | 2.394 | 1.730 |
-| read access of the whole macro, extracted core | 1.935 | 3.131 | 1.276 | 2.407 | 1.730 |
-| model error (%, at most 10) | 0.28 | 0.31 | 0.21 | 0.56 | 0.02 |
+| T_CLK_WLGO | 0.775 | 1.241 | 0.515 | 0.999 | 0.681 |
+| T_WLGO_SAE | 0.927 | 1.492 | 0.607 | 1.114 | 0.857 |
+| T_SAE_DOUT | 0.233 | 0.376 | 0.152 | 0.292 | 0.205 |
+| T_CLK_READY | 0.453 | 0.717 | 0.299 | 0.563 | 0.401 |
+| T_WAKE | 0.573 | 0.841 | 0.397 | 0.766 | 0.497 |
+| read access of the model (Icarus) | 1.934 | 3.109 | 1.273 | 2.405 | 1.742 |
+| read access of the whole macro (extracted core) | 1.936 | 3.115 | 1.278 | 2.418 | 1.742 |
+| model error (%, at most 10) | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 |
 
-The whole macro's read here is one word read after reset, so only the outputs that rise are
-timed; the read bench times both directions and gives the same figures within 0.01 ns.
+The block delays come from the schematic periphery and the routed sequencer, with the extracted
+core in the read path, at each corner of CI's run.
+
+The whole macro's read here is one word read after reset, so only the outputs that rise are timed.
+The read bench times both directions and gives the same access at every corner.
 
 ## Area
 
-The drawn core, 16 x 16 cells and the replica column with their ties, measures 2,149 um2 over its
-bounding box; the bitcell is 2.94 x 2.33 um (6.85 um2).
+| part | area (um2) | source |
+|---|---|---|
+| drawn core, 16 x 16 cells and the replica column with their ties | 2,149 | bounding box of the layout |
+| bitcell, 2.94 x 2.33 um | 6.85 | layout |
+| sequencer cells | 1,591 | routed flow, without filler |
+| sequencer at 70% utilisation | 2,273 | estimate |
+| undrawn periphery (decoder, 16 column peripheries, pw_rtim, replica column periphery, header) | 3,067 | estimate from its devices |
+| macro | about 7,500 | estimate |
+
+`make area` prints the estimate. Each undrawn finger takes its gate pitch (L + 0.54 um) by its width
+plus 0.8 um of diffusion, and wiring and wells double the devices' area.
 
 ![Drawn core](img/pw_array.png)
 
 ## Known limits of this version
 
-- The read energy at tt exceeds the specification's 2 pJ (2.50 pJ at tt), about 0.7 pJ of it in the sequencer.
+- The read energy at tt exceeds the specification's 2 pJ: 2.61 pJ a read (energy bench,
+  extracted core). The design failures give the energy by block and the four attempts to lower it.

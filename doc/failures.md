@@ -170,6 +170,18 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
 
+- **CI over its CPU budget (open).** A clean run takes 41 minutes on 8 cores but 279 CPU minutes,
+  against 200 (230 before the read path's benches took the tighter charge tolerance below), and the
+  eleven pattern runs take 162 of them (12 to 20 minutes each). On a machine with 2 cores that is
+  about 140 minutes. A
+  45 ns slice of the pattern at tt, profiled with `rusage all`, spent 17 s reading and expanding
+  the kit's models, 52 s in the operating point and 68 s in 440 accepted and 116 rejected time
+  points, 4.7 Newton iterations a point, 24 ms of device evaluation an iteration and 4% in the
+  matrix. Raising the iteration limit a point (itl4 20 and 50) changed neither the points nor the
+  iterations, so the rejected points are truncation rejections, not Newton failures. A start without
+  an operating point saved 3% of a pattern run. The cost follows the device count (3,591 in a
+  whole-macro bench) and the locked runs, and stays open.
+
 ## Logic bench and reset test
 
 - **A sample inside the model's READY delay.** The first run of the logic bench gave one mismatch:
@@ -283,7 +295,10 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   passives stopped at a sense event. The macro therefore keeps the earlier sizes and 2.50 pJ.
 
   Still open: the sequencer (0.70 pJ) and the DOUT loads (about 0.2 pJ) are about 0.9 pJ of the
-  total, so the row also needs the sequencer's clocking cut, which is not started.
+  total, so the row also needs the sequencer's clocking cut, which is not started. With the routed
+  sequencer, its wire capacitance, the reset gate on PRE_N and the wiring loads in pw_rtim, the
+  macro takes 2.61 pJ a read at tt, 0.80 pJ on VDD and 1.81 pJ on VDDP (energy bench, extracted
+  core, CI's run on a clean clone).
 - **Runs that stop at a sense event (open in part).** Runs stopped with "timestep too small" at
   vdd_macro at a sense event, with the step down to 1e-21 s and Newton's method still not
   converging: the read at sf at 32.49 ns, 2.5 ns after the falling edge that ends its second read,
