@@ -67,11 +67,11 @@ BENCHES = {
         about=["read a word and then its complement, so every output toggles"],
         vectors=COMMON + DOUT + ["v(xmacro.sae)"] + BITLINES
         + ["v(rbl)", "v(rwl)", "v(xmacro.wlen)", "v(wl9)", "v(wl6)"],
-        charge=True),
+        charge=True, quick_start=True),
     "energy": dict(
         title="Pinwake read energy bench",
         about=["eight reads of varied words at 100 MHz"],
-        vectors=COMMON + DOUT),
+        vectors=COMMON + DOUT, quick_start=True),
     "wake": dict(
         title="Pinwake wake bench",
         about=["asleep from reset with VDDP held at 0 V, then wake with CS held across the wake edge and read",
@@ -134,10 +134,16 @@ def deck(name, spec):
               f".include ../build/stim/{name}_ic.spice", f".include ../build/stim/{name}_tran.spice"]
     if spec.get("discharge"):
         lines.append(DISCHARGE.rstrip())
-    lines += ["", OPTIONS, OPTION_LINE]
+    lines.append("")
+    if not spec.get("quick_start"):
+        lines += [OPTIONS, OPTION_LINE]
     if spec.get("charge"):
         lines += [CHARGE, CHARGE_LINE]
-    lines += [STEP, TRAN, "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    if spec.get("quick_start"):
+        lines += [QUICK_START, QUICK_START_IC, STEP, TRAN + " uic"]
+    else:
+        lines += [STEP, TRAN]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     vectors = spec["vectors"]
     saved = list(vectors)
     if spec.get("finals"):
@@ -156,6 +162,12 @@ def deck(name, spec):
 # cells at their words and every other node at 0 V, and its own resets (ISO high, WLGO low, precharge
 # on) settle the periphery in the 5 ns before the first read. Gmin stepping took 600 to 1,300
 # iterations here, more than the transient.
+# The operating point of the whole macro takes about 40 s, a quarter of a read bench's run. The
+# short benches start from their supplies instead, and the periphery's reset and the cells' .ic
+# set every latch in the first nanoseconds.
+QUICK_START = "* start without an operating point, from the supplies, the periphery's reset and the cells"
+QUICK_START_IC = ".ic v(vdd_macro)={vdd} v(vdd_header)={vdd} v(vddp)={vdd}"
+
 SENSE_START = "* start without an operating point, from the supplies, the precharged bitlines and the cells"
 SENSE_TRAN = ".tran 20p {tstop} 0 1n uic"
 

@@ -9,10 +9,11 @@
 .include read_stimulus.spice
 .include array_ic.spice
 
-.option noopiter
 * charge tolerance under the nodes' own charge, as in the read bench
 .option chgtol=1e-15
-.tran 20p {tstop} 0 1n
+* start without an operating point, as the read bench does
+.ic v(vdd_macro)={vdd} v(vdd_header)={vdd} v(vddp)={vdd}
+.tran 20p {tstop} 0 1n uic
 
 .control
 set wr_singlescale

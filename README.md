@@ -116,9 +116,10 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/
 Every simulation runs on one thread with KLU and Gear integration, ngspice's default tolerances and
 a step ceiling of its own. The macro benches add 1e-17 F on every node (cshunt), and the read,
 sense and model benches take a charge tolerance of 1e-15 C, against the runs that stopped with
-"timestep too small" (see the design failures). The whole-macro benches start from the periphery's
-own reset and find their operating point by gmin stepping. The read path alone starts without one,
-from its supplies, precharged bitlines and cells.
+"timestep too small" (see the design failures). The pattern, wake, leak and pins benches start
+from the periphery's own reset and find their operating point by gmin stepping. The read, energy
+and sense benches and the model's decks start without one, from their supplies, the periphery's
+reset and the cells, which saves about a fifth of a read's run.
 
 CI's last run on a clean clone took 41 minutes on 8 cores and 279 CPU minutes in all (`time bash
 .ci/run`: real 41m11s, user 277m51s, sys 0m48s), against the project's 200 CPU minutes, and the pattern's eleven runs took 162

@@ -179,7 +179,9 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
   points, 4.7 Newton iterations a point, 24 ms of device evaluation an iteration and 4% in the
   matrix. Raising the iteration limit a point (itl4 20 and 50) changed neither the points nor the
   iterations, so the rejected points are truncation rejections, not Newton failures. A start without
-  an operating point saved 3% of a pattern run. The cost follows the device count (3,591 in a
+  an operating point saved 3% of a pattern run and about 20% of a read run (133 s in place of
+  169 s at tt, access within 0.5% at every corner), so the read, energy and model benches start
+  that way. The cost follows the device count (3,591 in a
   whole-macro bench) and the locked runs, and stays open.
 
 ## Logic bench and reset test
