@@ -101,7 +101,7 @@ First round
      - Cell current for about 1 V/ns with long-L access devices; WLEN straight from the latch into
        the row NAND3s; differential and swing budgeted at every corner.
      - read (bl_swing), sense (bl_diff)
-     - swing 0.289 VDD, differential 332 mV at SAE (read at tt, extracted core)
+     - swing 0.290 VDD, differential 332 mV at SAE (read at tt, extracted core)
    * - DR12
      - The simulation budget was 4 to 5 times low.
      - serious
@@ -195,7 +195,7 @@ Review of the first cut
        the stops of a sense run at fs and of the read with the planted detector fault. All of this
        is in the design failures.
      - pattern and sense at every corner and sample in CI, none cut at its limit
-     - every run that had stopped now finishes: the read at every corner (2.42 ns at sf), the sense
+     - every run that had stopped now finishes: the read at every corner (2.41 ns at sf), the sense
        at every corner with its 8 samples (236 mV at ss by mean less 3 sigma) and the pattern at tt
        and at sf with its 2 samples (256 of 256 bits, strobe margin at least 0.141 ns), extracted
        core
@@ -206,14 +206,14 @@ Review of the first cut
      - A static CMOS detector on RBL that trips high, WLEN off within two gates of it and SAE within
        three, RWL falling with WLEN.
      - read (bl_swing), sense (bl_diff) at every corner
-     - swing 0.289 VDD at tt, 0.273 at ss, 0.299 at ff, 0.295 at sf, 0.280 at fs (read at the five
+     - swing 0.290 VDD at tt, 0.274 at ss, 0.299 at ff, 0.295 at sf, 0.280 at fs (read at the five
        corners, extracted core); 280 mV at SAE at tt by mean less 3 sigma (sense)
    * - RV3
      - RWL falling onto a fully discharged RBL drove it to -0.24 V.
      - moderate
      - RV2's loop ends RWL sooner after the trip; rbl_undershoot is a row of the project's own.
      - read prints RBL's lowest voltage at every corner
-     - -0.024 V at tt, -0.007 V at ss, -0.037 V at ff, -0.064 V at sf, +0.041 V at fs (read,
+     - -0.026 V at tt, -0.008 V at ss, -0.035 V at ff, -0.064 V at sf, +0.040 V at fs (read,
        extracted core)
    * - RV4
      - CLK to the word line took 1.3 ns at tt, and the input flops clocked 0.5 to 0.85 ns after the
@@ -245,7 +245,7 @@ Review of the first cut
      - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
        by block (device counts in the README).
      - CI's time on a clean clone
-     - 41 minutes and 279 CPU minutes on a clean clone (limit 200), 162 of them in the eleven
+     - 36 minutes and 248 CPU minutes on a clean clone (limit 200), 162 of them in the eleven
        pattern runs of 12 to 20 minutes; not met, open
    * - RV8
      - A ratioed detector trips at about 0.74 VDD at sf -40 C and 0.47 VDD at fs 105 C, so no k

@@ -32,15 +32,6 @@ RBL down, and when RBL crosses the detector's threshold, a latch in pw_rtim ends
 fires the sense amplifiers. The output latch takes only a resolved read, so DOUT holds through writes
 and idle cycles. At the falling edge WLGO falls, and precharge returns once the word lines are off.
 
-## Views
-
-| view | where | what it is |
-|---|---|---|
-| transistors | cells/*.sch, macro/*.spice | the leaf cells in xschem and the levels above in SPICE |
-| drawn core | layout/pw_array.tcl | pw_array drawn in Magic and extracted (capacitance only) for every macro bench |
-| sequencer | rtl/pw_seq.sv, flow/ | SystemVerilog on kit cells, placed and routed by the kit's stock OpenROAD flow (`make flow`); its routed netlist, with each net's wire capacitance lumped, is pw_seq in every macro bench |
-| timed model | model/pinwake.sv | the macro's pins with their delays as parameters, for the chip's logic simulation; the model bench gives the delays at each corner |
-
 ## Results
 
 Every macro bench simulates the drawn core as Magic extracts it (capacitance only), beside the
@@ -52,15 +43,15 @@ build/signoff/NAME/report.json. Times are in ns.
 | row | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
 | function_tt and function: pattern on the whole array, bits (nominal, and 2 mismatch samples a corner) | 256 | 256 | 256 | 256 | 256 | 256 | met |
-| read_access: clock edge to the slowest DOUT | at most 5.0 | 1.94 | 3.12 | 1.28 | 2.42 | 1.74 | met |
+| read_access: clock edge to the slowest DOUT | at most 5.0 | 1.94 | 3.12 | 1.28 | 2.41 | 1.74 | met |
 | read_access_tt (stretch) | at most 3.0 at tt | 1.94 | | | | | met |
 | bl_diff: differential at SAE, mean less 3 sigma of 8 samples, mV | at least 100 | 280 | 236 | 319 | 250 | 296 | met |
-| bl_swing: largest bitline swing in a read, VDD | at most 0.45 | 0.289 | 0.273 | 0.299 | 0.295 | 0.280 | met |
+| bl_swing: largest bitline swing in a read, VDD | at most 0.45 | 0.290 | 0.274 | 0.299 | 0.295 | 0.280 | met |
 | wake_time: wake edge to the first correct read | at most 20 | 12.0 | 13.2 | 11.3 | 12.5 | 11.8 | met |
 | wake_retained, bits | 256 | 256 | 256 | 256 | 256 | 256 | met |
 | sleep_leakage at ff, 1.32 V, 105 C, nA a bit | at most 25 | | | 21.3 | | | met |
 | read_energy at tt, 100 MHz, pJ (VDD + VDDP) | at most 2.0 | 2.61 (0.80 + 1.81) | | | | | not met (signoff/pending) |
-| model_access: the timed model's read access against the extracted macro's, % | at most 10 | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 | met |
+| model_access: the timed model's read access against the extracted macro's, % | at most 10 | 0.12 | 0.21 | 0.23 | 0.14 | 0.12 | met |
 | logic_bench, logic_checks, logic_reset: mismatches, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 60,502, 0 | | | | | met |
 | flow_routed, flow_derate: route violations, derate % | 0, at least 5 | 0, 5 | | | | | met |
 | setup and hold slack of the routed pw_seq at the slow and fast Liberty | at least 0 | slow 0.000 and 0.026, fast 0.000 and 0.091 | | | | | met |
@@ -68,7 +59,7 @@ build/signoff/NAME/report.json. Times are in ns.
 | dout_hold, bits (the project's own) | 256 | 256 | 256 | 256 | 256 | 256 | met |
 | wordline_glitch, V (the project's own) | at most 0.2 | 0.004 | 0.003 | 0.006 | 0.004 | 0.005 | met |
 | dout_cleared, bits (the project's own) | 32 | 32 | 32 | 32 | 32 | 32 | met |
-| rbl_undershoot: RBL's lowest level in a read, V (the project's own) | at least -0.1 | -0.024 | -0.007 | -0.037 | -0.064 | +0.041 | met |
+| rbl_undershoot: RBL's lowest level in a read, V (the project's own) | at least -0.1 | -0.026 | -0.008 | -0.035 | -0.064 | +0.040 | met |
 | pin_setup and pin_hold at the pins (the project's own) | at most 0.3 and 0.15 | 0.058, 0.004 | 0.104, 0.049 | 0.057, 0.006 | 0.068, 0.074 | 0.082, 0.000 | met; at ss -40 C 0.065, 0.103 |
 | pin_control, wrong outcomes of CS, WE, SLEEP (the project's own) | 0 | 0 | 0 | 0 | 0 | 0 | met, and 0 at ss -40 C |
 | far_read_current of the core alone, uA (pw_array's own) | at least 10 | 20.0 | 10.2 | 35.1 | 16.0 | 21.5 | met |
@@ -87,6 +78,15 @@ The drawn core measures 2,149 um2 over its bounding box and the bitcell 2.94 x 2
 The whole macro comes to about 7,500 um2 by estimate (`make area`: the core, the routed sequencer's
 cells at 70% utilisation, and the undrawn periphery from its devices). signoff/pw_array.toml signs
 the core off on its own: DRC with no error, LVS matched, and its read currents at every corner.
+
+## Views
+
+| view | where | what it is |
+|---|---|---|
+| transistors | cells/*.sch, macro/*.spice | the leaf cells in xschem and the levels above in SPICE |
+| drawn core | layout/pw_array.tcl | pw_array drawn in Magic and extracted (capacitance only) for every macro bench |
+| sequencer | rtl/pw_seq.sv, flow/ | SystemVerilog on kit cells, placed and routed by the kit's stock OpenROAD flow (`make flow`); its routed netlist, with each net's wire capacitance lumped, is pw_seq in every macro bench |
+| timed model | model/pinwake.sv | the macro's pins with their delays as parameters, for the chip's logic simulation; the model bench gives the delays at each corner |
 
 ## Commands
 
@@ -118,24 +118,25 @@ a step ceiling of its own. The macro benches add 1e-17 F on every node (cshunt),
 sense and model benches take a charge tolerance of 1e-15 C, against the runs that stopped with
 "timestep too small" (see the design failures). The pattern, wake, leak and pins benches start
 from the periphery's own reset and find their operating point by gmin stepping. The read, energy
-and sense benches and the model's decks start without one, from their supplies, the periphery's
+and sense benches and the model's read path and read decks start without one, from their supplies, the periphery's
 reset and the cells, which saves about a fifth of a read's run.
 
-CI's last run on a clean clone took 41 minutes on 8 cores and 279 CPU minutes in all (`time bash
-.ci/run`: real 41m11s, user 277m51s, sys 0m48s), against the project's 200 CPU minutes, and the pattern's eleven runs took 162
-of them. The table gives one run of each bench at tt in that run, with eight runs sharing the
+CI's last run on a clean clone took 36 minutes on 8 cores and 248 CPU minutes in all (`time bash
+.ci/run`: real 35m55s, user 247m21s, sys 0m41s), against the project's 200 CPU minutes, and the
+pattern's eleven runs took 162 of them. On a machine with 2 cores that is about 125 minutes.
+The table gives one run of each bench at tt in that run, with eight runs sharing the
 cores. A run takes one core, so its wall time is its CPU time.
 
 | bench | what it runs | runs in CI | time of one run at tt |
 |---|---|---|---|
-| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 11 | 692 s |
-| read | a read and its complement, 35 ns | 5, and 5 more with the planted detector fault | 169 s |
+| pattern | 16 writes and 17 reads of the whole macro, 345 ns | 11 | 731 s |
+| read | a read and its complement, 35 ns | 5, and 5 more with the planted detector fault | 124 s |
 | sense | the read path alone, two reads, 19 ns | 40 (8 samples a corner) | 43 s |
-| wake | two sleeps and wakes with a read after each, 85 ns | 5 | 214 s |
-| leak | asleep with the clock running, 205 ns | 1 (at ff, 1.32 V, 105 C) | 169 s at ff |
-| energy | eight reads at 100 MHz, 95 ns | 1 | 294 s |
-| pins | ADDR, DIN, CS, WE and SLEEP moved around the edge, 88.5 ns | 6 (and ss at -40 C) | 120 s |
-| model | the sequencer (26 s), the read path from a sleep (42 s) and the whole macro's read (143 s), then the model in Icarus | 5 | 211 s |
+| wake | two sleeps and wakes with a read after each, 85 ns | 5 | 170 s |
+| leak | asleep with the clock running, 205 ns | 1 (at ff, 1.32 V, 105 C) | 135 s at ff |
+| energy | eight reads at 100 MHz, 95 ns | 1 | 177 s |
+| pins | ADDR, DIN, CS, WE and SLEEP moved around the edge, 88.5 ns | 6 (and ss at -40 C) | 75 s |
+| model | the sequencer (18 s), the read path from a sleep (28 s) and the whole macro's read (59 s), then the model in Icarus | 5 | 104 s |
 | logic | the logic testbench and the reset test in Icarus, on the RTL and the routed netlist | 1 | 2 s |
 | flow | OpenSTA on the routed pw_seq at the slow and fast Liberty (the flow itself runs in `make all`, 45 s) | 1 | 1 s |
 | array_read | the core alone, the far cells' and the replica column's read current, 4 ns | 5, and 5 more with the planted replica fault | 9 s |

@@ -54,7 +54,7 @@ within 0.15 ns after it. A setup of 0 means that a move at the edge itself is st
 | tt, 1.20 V, 27 C | 0.057 | 0.000 | 0.058 | 0.004 | 1.94 | 12.0 | 0.45 |
 | ss, 1.08 V, 105 C | 0.104 | 0.000 | 0.090 | 0.049 | 3.12 | 13.2 | 0.72 |
 | ff, 1.32 V, -40 C | 0.057 | 0.000 | 0.033 | 0.006 | 1.28 | 11.3 | 0.30 |
-| sf, 1.08 V, -40 C | 0.068 | 0.040 | 0.016 | 0.074 | 2.42 | 12.5 | 0.56 |
+| sf, 1.08 V, -40 C | 0.068 | 0.040 | 0.016 | 0.074 | 2.41 | 12.5 | 0.56 |
 | fs, 1.32 V, 105 C | 0.055 | 0.000 | 0.082 | 0.000 | 1.74 | 11.8 | 0.40 |
 | ss, 1.08 V, -40 C | 0.065 | 0.000 | 0.000 | 0.103 | | | |
 
@@ -75,17 +75,17 @@ read's slowest DOUT. READY follows an edge by T_CLK_READY of the timed model bel
 | figure | tt | ss | ff | sf | fs | limit | bench |
 |---|---|---|---|---|---|---|---|
 | pattern on the whole array, bits right (nominal and 2 mismatch samples) | 256 | 256 | 256 | 256 | 256 | 256 | pattern |
-| read access, clock pin to the slowest DOUT at 50% (ns) | 1.94 | 3.12 | 1.28 | 2.42 | 1.74 | at most 5.0 | read |
+| read access, clock pin to the slowest DOUT at 50% (ns) | 1.94 | 3.12 | 1.28 | 2.41 | 1.74 | at most 5.0 | read |
 | bitline differential at SAE, mean less 3 sigma of 8 mismatch samples (mV) | 280 | 236 | 319 | 250 | 296 | at least 100 | sense |
-| largest bitline swing in a read (VDD) | 0.289 | 0.273 | 0.299 | 0.295 | 0.280 | at most 0.45 | read |
-| RBL's lowest level in a read (V) | -0.024 | -0.007 | -0.037 | -0.064 | +0.041 | at least -0.1 | read |
+| largest bitline swing in a read (VDD) | 0.290 | 0.274 | 0.299 | 0.295 | 0.280 | at most 0.45 | read |
+| RBL's lowest level in a read (V) | -0.026 | -0.008 | -0.035 | -0.064 | +0.040 | at least -0.1 | read |
 | wake edge to the first correct read (ns) | 12.0 | 13.2 | 11.3 | 12.5 | 11.8 | at most 20 | wake |
 | bits retained through two sleeps | 256 | 256 | 256 | 256 | 256 | 256 | wake |
 | sleep current of the whole macro (nA a bit) | | | 21.3 at 1.32 V, 105 C | | | at most 25 | leak |
 | read energy, average of eight reads at 100 MHz (pJ): VDD + VDDP | 0.80 + 1.81 = 2.61 | | | | | at most 2.0 | energy |
 | least strobe margin of the sequencer over the pattern (ns) | 0.181 | 0.309 | 0.119 | 0.241 | 0.154 | at least 0.05 | pattern |
 | highest unselected word line (V) | 0.004 | 0.003 | 0.006 | 0.004 | 0.005 | at most 0.2 | pattern |
-| model's read access against the whole macro's (%) | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 | at most 10 | model |
+| model's read access against the whole macro's (%) | 0.12 | 0.21 | 0.23 | 0.14 | 0.12 | at most 10 | model |
 
 Every bench that holds the array simulates the drawn core as extracted. The periphery comes from its
 schematics and the sequencer from its routed netlist.
@@ -154,8 +154,8 @@ T_HOLD are the limits that the pins bench holds at every corner, not a corner's 
 | T_CLK_READY | 0.453 | 0.717 | 0.299 | 0.563 | 0.401 |
 | T_WAKE | 0.573 | 0.841 | 0.397 | 0.766 | 0.497 |
 | read access of the model (Icarus) | 1.934 | 3.109 | 1.273 | 2.405 | 1.742 |
-| read access of the whole macro (extracted core) | 1.936 | 3.115 | 1.278 | 2.418 | 1.742 |
-| model error (%, at most 10) | 0.12 | 0.20 | 0.36 | 0.54 | 0.02 |
+| read access of the whole macro (extracted core) | 1.936 | 3.116 | 1.276 | 2.408 | 1.744 |
+| model error (%, at most 10) | 0.12 | 0.21 | 0.23 | 0.14 | 0.12 |
 
 The block delays come from the schematic periphery and the routed sequencer, with the extracted
 core in the read path, at each corner of CI's run.
