@@ -74,7 +74,7 @@ read's slowest DOUT. READY follows an edge by T_CLK_READY of the timed model bel
 
 | figure | tt | ss | ff | sf | fs | limit | bench |
 |---|---|---|---|---|---|---|---|
-| pattern on the whole array, bits right (nominal and 2 mismatch samples) | 256 | 256 | 256 | 256 | 256 | 256 | pattern |
+| pattern on the whole array, bits right (2 mismatch samples a corner, and the nominal run at tt) | 256 | 256 | 256 | 256 | 256 | 256 | pattern |
 | read access, clock pin to the slowest DOUT at 50% (ns) | 1.94 | 3.12 | 1.28 | 2.41 | 1.74 | at most 5.0 | read |
 | bitline differential at SAE, mean less 3 sigma of 8 mismatch samples (mV) | 280 | 236 | 319 | 250 | 296 | at least 100 | sense |
 | largest bitline swing in a read (VDD) | 0.290 | 0.274 | 0.299 | 0.295 | 0.280 | at most 0.45 | read |
