@@ -245,7 +245,8 @@ Review of the first cut
      - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
        by block (device counts in the README).
      - CI's time on a clean clone
-     - 36 minutes and 248 CPU minutes on a clean clone (limit 200), 162 of them in the eleven
+     - 33 and 36 minutes, 228 and 248 CPU minutes in the last two runs on a clean clone (limit 200),
+       about 160 of them in the eleven
        pattern runs of 12 to 20 minutes; not met, open
    * - RV8
      - A ratioed detector trips at about 0.74 VDD at sf -40 C and 0.47 VDD at fs 105 C, so no k

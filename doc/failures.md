@@ -170,9 +170,9 @@ Each failure met while designing, with its cause and its fix. Open ones say so.
 - **The kit named in the environment was not this one.** The machine sets PDK to another kit, which
   the Makefile's `?=` kept. Fix: the Makefile sets PDK to ihp-sg13g2 outright.
 
-- **CI over its CPU budget (open).** A clean run takes 36 minutes on 8 cores but 248 CPU minutes,
-  against 200, and the eleven pattern runs take 162 of them (12 to 20 minutes each). On a machine
-  with 2 cores that is about 125 minutes. The tighter charge tolerance below added about 20 CPU
+- **CI over its CPU budget (open).** A clean run takes 33 to 36 minutes on 8 cores but 228 to 248
+  CPU minutes, against 200, and the eleven pattern runs take about 160 of them (12 to 20 minutes
+  each). On a machine with 2 cores that is 115 to 125 minutes. The tighter charge tolerance below added about 20 CPU
   minutes, and the starts without an operating point took about 30 off. A
   45 ns slice of the pattern at tt, profiled with `rusage all`, spent 17 s reading and expanding
   the kit's models, 52 s in the operating point and 68 s in 440 accepted and 116 rejected time
