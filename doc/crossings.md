@@ -5,8 +5,10 @@ the corners were closed, each block's shortest bench ran once at the crossings t
 covers: ss transistors at 1.08 V and -40 C, ff at 1.08 V and 105 C, ff transistors with the wcs
 resistors and capacitors at 1.32 V and -40 C, and ss transistors with the bcs ones at 1.08 V and
 105 C. You can repeat them with `make crossings`, which writes build/crossings/results.md; CI does
-not run them. Every figure below is from that run of this tree, with the drawn core extracted
-(capacitance only) and the periphery from its schematic.
+not run them. Every figure below is from that run, made before the sequencer was routed and before
+the read, sense and model benches took their tighter charge tolerance, with the drawn core extracted
+(capacitance only), the periphery from its schematic and the sequencer from its Yosys netlist. The
+crossings have not been run again on the routed sequencer.
 
 | bench (block) | figure | ss, 1.08 V, -40 C | ff, 1.08 V, 105 C | ff, wcs, 1.32 V, -40 C | ss, bcs, 1.08 V, 105 C | limit |
 |---|---|---|---|---|---|---|
