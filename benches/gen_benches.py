@@ -106,6 +106,12 @@ OPTION_LINE = ".option noopiter"
 CHARGE = "* charge tolerance under the nodes' own charge, so the truncation error sets the steps"
 CHARGE_LINE = ".option chgtol=1e-15"
 
+# The operating point of the whole macro takes about 40 s, a quarter of a read bench's run. The
+# short benches start from their supplies instead, and the periphery's reset and the cells' .ic
+# set every latch in the first nanoseconds.
+QUICK_START = "* start without an operating point, from the supplies, the periphery's reset and the cells"
+QUICK_START_IC = ".ic v(vdd_macro)={vdd} v(vdd_header)={vdd} v(vddp)={vdd}"
+
 
 DISCHARGE = """
 * bench device, not part of the macro: holds VDDP at 0 V while the header is off, as after a
@@ -162,12 +168,6 @@ def deck(name, spec):
 # cells at their words and every other node at 0 V, and its own resets (ISO high, WLGO low, precharge
 # on) settle the periphery in the 5 ns before the first read. Gmin stepping took 600 to 1,300
 # iterations here, more than the transient.
-# The operating point of the whole macro takes about 40 s, a quarter of a read bench's run. The
-# short benches start from their supplies instead, and the periphery's reset and the cells' .ic
-# set every latch in the first nanoseconds.
-QUICK_START = "* start without an operating point, from the supplies, the periphery's reset and the cells"
-QUICK_START_IC = ".ic v(vdd_macro)={vdd} v(vdd_header)={vdd} v(vddp)={vdd}"
-
 SENSE_START = "* start without an operating point, from the supplies, the precharged bitlines and the cells"
 SENSE_TRAN = ".tran 20p {tstop} 0 1n uic"
 
