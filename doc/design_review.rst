@@ -245,7 +245,7 @@ Review of the first cut
      - RV1, KLU, a 1 ns step ceiling and ngspice's default tolerances; the pattern's cost measured
        by block (device counts in the README).
      - CI's time on a clean clone
-     - 33 and 36 minutes, 228 and 248 CPU minutes in the last two runs on a clean clone (limit 200),
+     - 33 to 36 minutes, 228 to 248 CPU minutes in the last three runs on a clean clone (limit 200),
        about 160 of them in the eleven
        pattern runs of 12 to 20 minutes; not met, open
    * - RV8

@@ -121,9 +121,9 @@ from the periphery's own reset and find their operating point by gmin stepping. 
 and sense benches and the model's read path and read decks start without one, from their supplies, the periphery's
 reset and the cells, which saves about a fifth of a read's run.
 
-CI's last run on a clean clone took 33 minutes on 8 cores and 228 CPU minutes in all (`time bash
-.ci/run`: real 33m17s, user 226m57s, sys 0m36s), and the run before it 36 minutes and 248 CPU
-minutes, against the project's 200 CPU minutes. The pattern's eleven runs took about 160 of them.
+CI's last run on a clean clone took 35 minutes on 8 cores and 244 CPU minutes in all (`time bash
+.ci/run`: real 35m18s, user 243m28s, sys 0m39s), and the two before it of the same circuits 33 and
+36 minutes, 228 and 248 CPU minutes, against the project's 200 CPU minutes. The pattern's eleven runs took about 160 of them.
 On a machine with 2 cores that is 115 to 125 minutes.
 The table gives one run of each bench at tt in that run, with eight runs sharing the
 cores. A run takes one core, so its wall time is its CPU time.
