@@ -50,8 +50,8 @@ build/signoff/NAME/report.json. Times are in ns.
 | wake_time: wake edge to the first correct read | at most 20 | 12.0 | 13.2 | 11.3 | 12.4 | 11.8 | met |
 | wake_retained, bits | 256 | 256 | 256 | 256 | 256 | 256 | met |
 | sleep_leakage at ff, 1.32 V, 105 C, nA a bit | at most 25 | | | 21.0 | | | met |
-| read_energy at tt, 100 MHz, pJ (VDD + VDDP) | at most 2.0 | 2.54 (0.75 + 1.78) | | | | | not met (signoff/pending) |
-| idle_energy: an awake cycle with CS low and ADDR moving, pJ (the project's own) | at most 0.2 | 0.81 (0.68 + 0.14) | | | | | not met (signoff/pending) |
+| read_energy at tt, 100 MHz, DIN held at 0, pJ (VDD + VDDP) | at most 2.0 | 2.54 (0.75 + 1.78) | | | | | not met (signoff/pending) |
+| idle_energy: an awake cycle with CS low, ADDR moving and DIN held at 0, pJ (the project's own) | at most 0.2 | 0.81 (0.68 + 0.14) | | | | | not met (signoff/pending) |
 | model_access: the timed model's read access against the extracted macro's, % | at most 10 | 0.09 | 0.34 | 0.10 | 0.16 | 0.14 | met |
 | logic_bench, logic_checks, logic_reset: mismatches, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 60,502, 0 | | | | | met |
 | flow_routed, flow_derate: route violations, derate % | 0, at least 5 | 0, 5 | | | | | met |

@@ -83,8 +83,8 @@ read's slowest DOUT. READY follows an edge by T_CLK_READY of the timed model bel
 | wake edge to the first correct read (ns) | 12.0 | 13.2 | 11.3 | 12.4 | 11.8 | at most 20 | wake |
 | bits retained through two sleeps | 256 | 256 | 256 | 256 | 256 | 256 | wake |
 | sleep current of the whole macro (nA a bit) | | | 21.0 at 1.32 V, 105 C | | | at most 25 | leak |
-| read energy, average of eight reads at 100 MHz (pJ): VDD + VDDP | 0.75 + 1.78 = 2.54 | | | | | at most 2.0 | energy |
-| energy of an awake cycle with CS low, average of four (pJ): VDD + VDDP | 0.68 + 0.14 = 0.81 | | | | | at most 0.2 | energy |
+| read energy, average of eight reads at 100 MHz with DIN held at 0 (pJ): VDD + VDDP | 0.75 + 1.78 = 2.54 | | | | | at most 2.0 | energy |
+| energy of an awake cycle with CS low, average of four, with DIN held at 0 (pJ): VDD + VDDP | 0.68 + 0.14 = 0.81 | | | | | at most 0.2 | energy |
 | least strobe margin of the sequencer over the pattern (ns) | 0.158 | 0.229 | 0.114 | 0.131 | 0.186 | at least 0.05 | pattern |
 | highest unselected word line (V) | 0.004 | 0.003 | 0.006 | 0.004 | 0.005 | at most 0.2 | pattern |
 | model's read access against the whole macro's (%) | 0.09 | 0.34 | 0.10 | 0.16 | 0.14 | at most 10 | model |
@@ -114,9 +114,11 @@ for each of eight mismatch samples a corner (dots), and their mean less three st
 ## Energy
 
 The energy bench reads eight words of varied data at 100 MHz and tt, then idles for four cycles
-with CS low while ADDR keeps moving. `make energy-split` reruns it with a 0 V source in each block's
-supplies, one block a run, and gives the energy by block (extracted core, schematic periphery,
-routed sequencer). An idle cycle still clocks the sequencer, so it costs about a third of a read.
+with CS low while ADDR keeps moving; DIN is held at 0 throughout. DIN is latched only in a write,
+so a DIN move in a read or an idle cycle reaches the write drivers' inputs and costs energy on top
+of these figures. `make energy-split` reruns the bench with a 0 V source in each block's supplies,
+one block a run, and gives the energy by block (extracted core, schematic periphery, routed
+sequencer). An idle cycle still clocks the sequencer, so it costs about a third of a read.
 
 | block | a read (pJ) | an idle cycle (pJ) |
 |---|---|---|
